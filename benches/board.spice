@@ -34,8 +34,14 @@ vdrive d VSS {level}
 rdrive d OUT 2k
 .ends drive
 
-* logic-level step from v0 to vdd at tstep, a standard cell's edge and output resistance
-.subckt step OUT VSS tstep=100n v0=0
-vstep d VSS pwl(0 {v0} {tstep} {v0} {tstep+100p} {vdd})
+* EN: a step from v0 to vdd at tstep, low again from tlow to thigh
+.subckt enable OUT VSS tstep=100n v0=0 tlow=1 thigh=2
+ven d VSS pwl(0 {v0} {tstep} {v0} {tstep+100p} {vdd} {tlow} {vdd} {tlow+100p} 0 {thigh} 0 {thigh+100p} {vdd})
+rstep d OUT 2k
+.ends enable
+
+* logic-level step from v0 to v1 at tstep, a standard cell's edge and output resistance
+.subckt step OUT VSS tstep=100n v0=0 v1={vdd}
+vstep d VSS pwl(0 {v0} {tstep} {v0} {tstep+100p} {v1})
 rstep d OUT 2k
 .ends step

@@ -8,12 +8,14 @@
 .include benches/board.spice
 
 * The command bench gives every parameter: the motional current preset ipre,
-* the EN step at ten from en0, and the trim code bits trim5 to trim0.
+* the EN step at ten from en0, and the trim code bits trim5 to trim0. EN
+* stays high unless the bench gives tlow and thigh.
+.param tlow=1 thigh=2
 
 * supply, reference and pins
 vdd vdd 0 {vdd}
 xref ibias 0 reference
-xen en 0 step tstep={ten} v0={en0}
+xen en 0 enable tstep={ten} v0={en0} tlow={tlow} thigh={thigh}
 xtrim5 trim5 0 drive level={trim5 * vdd}
 xtrim4 trim4 0 drive level={trim4 * vdd}
 xtrim3 trim3 0 drive level={trim3 * vdd}

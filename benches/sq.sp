@@ -11,7 +11,7 @@
 .param cx     = 4p
 .param xo_dc  = 0.6
 .param gain   = {sqrt(1 + (2*3.14159265*24e6*rs*cx)**2)}
-.param amp    = 45m
+.param amp    = 34m
 
 vdd   vdd   0  {vdd}
 vload vload 0  {vdd}
@@ -36,8 +36,8 @@ let t_per = 1/24e6
 let t0    = 3u
 let ncyc  = 24
 
-* swing and duty at 45 mV and 300 mV
-foreach amp_v 45m 300m
+* swing and duty at a third of the lowest allowed trip (102 mV) and at 300 mV
+foreach amp_v 34m 300m
   alterparam amp = $amp_v
   reset
   tran 0.05n 4u 2.5u
@@ -80,7 +80,7 @@ foreach amp_v 45m 300m
   meas tran i_avg avg i(vdd) from=$&t0 to=$&tend
   let xo_mv = 1000*(xo_hi - xo_lo)/2
   let idd   = -1e6*i_avg
-  if $amp_v = 45m
+  if $amp_v = 34m
     echo "xo_amp_mv = $&xo_mv"
     echo "rail_gap_pct = $&gap"
     echo "duty_pct = $&duty"
@@ -95,7 +95,7 @@ foreach amp_v 45m 300m
 end
 
 * load on XO at 24 MHz, EN high
-alterparam amp = 45m
+alterparam amp = 34m
 reset
 ac lin 1 24e6 24e6
 let y_xo  = i(vsense)/v(xo_pin)

@@ -24,5 +24,6 @@ set rows [xtal::read_table [file join $dir loop_wave] 4]
 set rows [lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 3]}]
 set edges [wave::crossings $rows 1 [expr {$vdd / 2.0}] 1]
 set reach [wave::first_crossing $rows 2 [expr {$vdd / 2.0}] 1]
-puts "cycles = [wave::count_edges $edges $ten $reach]"
+puts "clock_edges = [wave::count_edges $edges $ten $reach]"
+puts [format "cycles = %.1f" [wave::cycles $edges $ten $reach]]
 puts [format "rail_gap_pct = %.3f" [wave::rail_gap $rows 1 $vdd $edges $ten $reach]]

@@ -139,3 +139,39 @@ proc wave::zero_growth {pairs} {
     }
     error "the envelope does not change from growth to decay between the presets"
 }
+
+# Oscillator cycles in (t0, t1], from the elapsed time and the median period
+# of the rising edges there, so that edges missed while the clock is small
+# do not lower the count.
+proc wave::cycles {edges t0 t1} {
+    set periods {}
+    set previous {}
+    foreach t $edges {
+        if {$t <= $t0 || $t > $t1} continue
+        if {$previous ne ""} { lappend periods [expr {$t - $previous}] }
+        set previous $t
+    }
+    if {[llength $periods] < 3} { error "too few clock edges between $t0 and $t1" }
+    set periods [lsort -real $periods]
+    set middle [expr {[llength $periods] / 2}]
+    if {[llength $periods] % 2} {
+        set period [lindex $periods $middle]
+    } else {
+        set period [expr {0.5 * ([lindex $periods [expr {$middle - 1}]] + [lindex $periods $middle])}]
+    }
+    return [expr {($t1 - $t0) / $period}]
+}
+
+# Thermometer code at time t: how many of the columns cols stand above level
+# in the first row at or after t.
+proc wave::code_at {rows cols t level} {
+    foreach row $rows {
+        if {[lindex $row 0] < $t} continue
+        set code 0
+        foreach col $cols {
+            if {[lindex $row $col] > $level} { incr code }
+        }
+        return $code
+    }
+    error "no point at or after $t"
+}

@@ -33,6 +33,33 @@ test edges-count {edges are counted inside the span only} -body {
     list [wave::count_edges $edges 1 4] [wave::count_edges $edges 0 4]
 } -result {3 4}
 
+test cycles-elapsed {cycles from elapsed time at a 40 ns period, two edges missing} -body {
+    set edges {}
+    for {set i 3} {$i <= 20} {incr i} {
+        if {$i != 7 && $i != 12} { lappend edges [expr {$i * 40e-9}] }
+    }
+    format %.2f [wave::cycles $edges 10e-9 810e-9]
+} -result 20.00
+
+test cycles-span {only edges inside the span set the period} -body {
+    set edges {0 25e-9 50e-9 75e-9 100e-9 140e-9 180e-9 220e-9 260e-9 285e-9 310e-9 335e-9}
+    format %.2f [wave::cycles $edges 90e-9 260e-9]
+} -result 4.25
+
+test cycles-few {fewer than four edges fail} -body {
+    wave::cycles {1e-9 41e-9 81e-9} 0 100e-9
+} -returnCodes error -match glob -result {*too few clock edges*}
+
+test code-at {three of four lines high, read after a step} -body {
+    set rows {{0 0 0 0 0} {1e-9 1.2 1.2 0 1.2} {2e-9 1.2 1.2 1.2 1.2}}
+    list [wave::code_at $rows {1 2 3 4} 0.5e-9 0.6] [wave::code_at $rows {1 2 3 4} 2e-9 0.6] \
+        [wave::code_at $rows {1 2 3 4} 0 0.6]
+} -result {3 4 0}
+
+test code-at-late {a time after the last row fails} -body {
+    wave::code_at {{0 0} {1e-9 1}} {1} 2e-9 0.5
+} -returnCodes error -match glob -result {*no point*}
+
 test first-never {a level never crossed fails} -body {
     wave::first_crossing [sine_rows 0.5 0.6 4] 1 2.0 1
 } -returnCodes error -match glob -result {*never crosses*}
