@@ -4,7 +4,11 @@ cisvel wake: EN to the core and squarer bias points
 * ---------------------------------------------------------------------------
 
 .include benches/ac_fixture.spice
-.param en0=0 ten=1u
+
+* DETEN rises with EN as the loop logic drives it: a detector held enabled
+* while EN is low leaves its mirrors unbiased and the operating point with
+* no defined solution
+.param en0=0 ten=1u deten0=0
 
 .control
 save v(en) v(xdut.pb) v(xi) v(xdut.xsq.in)
