@@ -49,22 +49,3 @@ C {lab_pin.sym} 1100 -550 0 0 {name=l41 lab=XO}
 C {lab_pin.sym} 1100 -490 0 0 {name=l42 lab=VSS}
 T {2.9 pF per node: code 63 still reaches -50 ppm with MIM 10% low} 620 -540 0 0 0.2 0.2 {}
 
-T {wire loads} 1500 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CWXI model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1500 -330 0 0 {name=l29 lab=XI}
-C {lab_pin.sym} 1500 -270 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -300 0 0 {name=CWXO model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1600 -330 0 0 {name=l31 lab=XO}
-C {lab_pin.sym} 1600 -270 0 0 {name=l32 lab=VSS}
-T {node trunks across the array, about 400 um each} 1520 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -150 0 0 {name=CWBI[62:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 -180 0 0 {name=l33 lab=BI[62:0]}
-C {lab_pin.sym} 1500 -120 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -150 0 0 {name=CWBO[62:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 -180 0 0 {name=l35 lab=BO[62:0]}
-C {lab_pin.sym} 1600 -120 0 0 {name=l36 lab=VSS}
-T {bottom plate to substrate} 1520 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 -150 0 0 {name=CWT[62:0] model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1700 -180 0 0 {name=l37 lab=T[62:0]}
-C {lab_pin.sym} 1700 -120 0 0 {name=l38 lab=VSS}
-T {control lines from the logic, about 300 um} 1720 -100 0 0 0.2 0.2 {}

@@ -22,7 +22,8 @@ charge from VSS through the channel, not through the junction. XO is held the
 same way by the core transistor, whose gate (XI) is high when XO is low.
 
 The table below gives the worst over the eight phases, from
-`signoff sim signoff/cisvel.toml kick --corner CORNER` on the schematic. The
+`signoff sim signoff/cisvel.toml kick --corner CORNER` with the bank schematic
+(before the drawn bank joined the benches). The
 junction current is the kit's n+ to substrate diode (dantenna) with one
 switch drain's area and perimeter, biased at the lowest plate voltage.
 
@@ -49,11 +50,12 @@ the restart with the same kick.
 
 A restart still begins at code 0. The restart bench (`scripts/restart_bench.tcl`)
 runs the whole macro with the loop logic at TRIM = 4: RDY at 1.99 us, EN low
-for 1 us, code 0 150 ns after EN returns, and RDY again 1.61 us later with the
-bank at code 4 (`signoff sim build/scratch/lead.toml restart --corner tt`, the
-same bench before it joined the configuration, schematic). The length of the
+for 1 us, code 0 150 ns after EN returns, and RDY again 1.66 us later with the
+bank at code 4 (`signoff sim signoff/cisvel.toml restart --corner tt`, with the
+bank schematic). The length of the
 EN low does not enter, because the logic clears the code as soon as EN falls.
 The rows restart_code and restart_error keep it at tt.
 
 Lowering TRIM after RDY opens one unit at a slot with the core biased, which
-the same clamp bounds.
+the same clamp bounds. In the drawn bank each switch has its own substrate tap
+on the VSS rail beside it, which takes what current the clamp draws.
