@@ -76,9 +76,9 @@ while k < phases
   let k = k + 1
 end
 
-* the node DC falls with the core's bias over about 15 us, so XI's lowest
+* the node DC falls through Rb over about 20 us once the core is off, so XI's lowest
 * point comes late; one long run at the first phase finds it
-let stop = start + 16e-6
+let stop = start + 24e-6
 alterparam toff = $&start
 alterparam ten = $&start
 set from = $&start

@@ -130,3 +130,52 @@ rows of the project's own configuration where a part exists.
      - serious
      - the logic drives DETEN = EN & PORB & !RDY, so it is low in reset
      - row sleep_current at every corner
+
+3. Review of the first circuit
+==============================
+
+The landed netlists, benches, logic and sign-off report were read once more,
+with the plans for the layout and model steps, and cases were worked by hand.
+The table below lists each finding with its fix and the row or run that now
+covers it. L1 and L4 belong to the start-up model and the loop logic, which
+are built in a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A model bench with a transient per code at the trip amplitude takes over 40 minutes a corner
+     - serious (CI)
+     - model work: the core's compression from one sine-driven core run per corner, folded into the per-code AC network
+     - model bench, not built yet (listed)
+   * - L2
+     - EN low after RDY opens 41 units at once at a random phase while the crystal rings, and the plates were estimated to swing to -0.53 to -1.05 V
+     - serious
+     - the kick bench shows the off switch conducting in reverse about a threshold below VSS, which clamps each plate at -0.34 to -0.51 V; the kit's junction model gives at most 0.83 nA per drain (ss_hot). The bank is still cleared at once, so a restart begins at code 0
+     - rows kick_plate and kick_junction at every corner (eight phases each); rows restart_code and restart_error at tt
+   * - L3
+     - The rule of a trip at least three times the squarer's 45 mV needs 135 mV, above most of the trip window
+     - serious
+     - the squarer is shown at full swing at 34 mV, a third of the lowest trip that macro_trip allows; the highest allowed trip is 70% of the steady_amplitude bound
+     - rows squarer_swing, macro_trip, macro_trip_mc and steady_amplitude
+   * - L4
+     - Cutting the logic's supply in sleep loses its reset
+     - serious (if chosen)
+     - logic work: leakage to be cut by cell choice, or a switched rail with its own power-good reset and isolation
+     - sleep_logic stays listed
+   * - L5
+     - loop.cycles counted clock edges, not oscillator cycles
+     - minor
+     - cycles are the time from EN to the nominal code over the median clock period, so edges missed while the clock is small still count
+     - loop bench; tests of wave::cycles
+   * - L6
+     - det_trip is measured on a pure sine, 3.2 mV above its bound at ff_hot
+     - minor
+     - the macro's own trip, which the loop bench finds at every corner and sample, is held to 102 to 138 mV
+     - rows macro_trip (every corner) and macro_trip_mc (8 samples)

@@ -22,10 +22,10 @@ charge from VSS through the channel, not through the junction. XO is held the
 same way by the core transistor, whose gate (XI) is high when XO is low.
 
 The table below gives the worst over the eight phases, from
-`signoff sim signoff/cisvel.toml kick --corner CORNER` with the bank schematic
-(before the drawn bank joined the benches). The
-junction current is the kit's n+ to substrate diode (dantenna) with one
-switch drain's area and perimeter, biased at the lowest plate voltage.
+`signoff sim signoff/cisvel.toml kick --corner CORNER` with the bank schematic,
+before the drawn bank joined the benches. The junction current is the kit's n+
+to substrate diode (dantenna) with one switch drain's area and perimeter,
+biased at the lowest plate voltage.
 
 | Corner  | Lowest XI | Lowest XO | Lowest plate | Junction current per drain |
 |---------|-----------|-----------|--------------|----------------------------|
