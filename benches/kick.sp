@@ -29,7 +29,7 @@ alter iarm acmag = 0
 let period = 1 / 24e6
 let step = period / 100
 let start = 20 * period
-let after = 1e-6
+let after = 0.5e-6
 let phases = 8
 let xi_worst = 10
 let xo_worst = 10
@@ -76,9 +76,9 @@ while k < phases
   let k = k + 1
 end
 
-* the node DC falls through Rb over about 20 us once the core is off, so XI's lowest
+* the node DC falls through Rb over about 15 us once the core is off, so XI's lowest
 * point comes late; one long run at the first phase finds it
-let stop = start + 24e-6
+let stop = start + 16e-6
 alterparam toff = $&start
 alterparam ten = $&start
 set from = $&start

@@ -12,7 +12,7 @@ The kick bench (`benches/kick.sp`) holds the analog top at the nominal code
 with DETEN low and the arm preset to 0.35 V on XI, above the steady amplitude
 at that code. EN and the 41 code lines then fall together, each with a
 standard cell's 100 ps edge and 2 kohm, at eight phases across one period.
-Each phase runs 1 us past the edge, and one run at the first phase goes on for
+Each phase runs 0.5 us past the edge, and one run at the first phase goes on for
 24 us to see XI's DC fall through Rb once the core is off.
 
 The plates do not reach the estimate. An off switch has its gate at VSS, so a
