@@ -35,9 +35,9 @@ corner named.
 |---------------------------------------|------------------|--------------|--------------|
 | kick, one phase, tt: wall time        | 127 s            | 41 s         | 37 s         |
 | kick, one phase, tt: lowest plate     | -0.391 V         | -0.390 V     | -0.392 V     |
-| rn, ss_hot: rn_min                    | 472.6 ohm        | 472.5 ohm    |              |
+| rn, ss_hot: rn_min                    | 472.6 ohm        | 474.4 ohm    |              |
 | trim, ss_cold: largest step           | 6.891 ppm        | 6.915 ppm    |              |
 
-The reduced column of rn comes from a first cut that also moved the plate
-couplings to ground; the trim and kick figures come from the netlist as it is
-now built.
+The whole extraction is the layout as it stood at the first runs of the drawn
+bank. rn at ss_hot on the reduced netlist moves by 0.4%, less than the 3% that
+the whole extraction took off the schematic's rn_min there (495 ohm).
