@@ -179,3 +179,8 @@ are built in a later step.
      - minor
      - the macro's own trip, which the loop bench finds at every corner and sample, is held to 102 to 138 mV
      - rows macro_trip (every corner) and macro_trip_mc (8 samples)
+   * - L7
+     - A trim measured at code 0 cannot beat about 5 ppm, and a plain offset shift of a typical table misses by up to 3 ppm at the MIM corners
+     - minor
+     - the procedure measures at the nominal code and takes the load scale at the middle of the range that keeps the crystal within +-30 ppm; on the pulling model it misses by 0.57 ppm against 1.35 ppm for a plain shift. The settled-gm rule that the table and the bench rest on misses settled transients by 51 ppm over codes 10 to 60, so the procedure is judged in the rule's terms only
+     - rows trim_proc (10 samples) and trim_proc_corners; row trim_rule (listed); tests of the procedure

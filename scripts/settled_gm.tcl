@@ -1,0 +1,285 @@
+# ---------------------------------------------------------------------------
+# settled_gm.tcl  --  code frequency at the settled core gm
+# ---------------------------------------------------------------------------
+
+namespace eval settled {
+    variable lm        5.791e-3
+    variable cm        7.6e-15
+    variable rm        20.0
+    variable pi        3.14159265358979
+    variable gain_step 0.6e-3
+    variable sweep     {13 23.99e6 24.02e6}
+}
+
+# ---- complex numbers as {re im} -------------------------------------------
+
+proc settled::add {x y} {
+    list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]
+}
+
+proc settled::sub {x y} {
+    list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]
+}
+
+proc settled::mul {x y} {
+    lassign $x a b
+    lassign $y c d
+    list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]
+}
+
+proc settled::div {x y} {
+    lassign $x a b
+    lassign $y c d
+    set m [expr {$c * $c + $d * $d}]
+    if {$m == 0.0} { error "division by zero" }
+    list [expr {($a * $c + $b * $d) / $m}] [expr {($b * $c - $a * $d) / $m}]
+}
+
+proc settled::scale {x k} {
+    list [expr {$k * [lindex $x 0]}] [expr {$k * [lindex $x 1]}]
+}
+
+# ---- bilinear fit ---------------------------------------------------------
+
+# The arm sees Z(g) = (a + b g) / (1 + c g) at each frequency, g being the
+# cancelled gm, because the network is linear in that one element. Three
+# tables of rows {f re im} at gains {0 g1 g2} give rows {f a b c}.
+proc settled::coefficients {tables gains} {
+    if {[llength $tables] != 3 || [llength $gains] != 3} {
+        error "need three tables and three gains"
+    }
+    lassign $gains g0 g1 g2
+    if {$g0 != 0.0 || $g1 == 0.0 || $g2 == 0.0 || $g1 == $g2} {
+        error "gains must be 0 and two other distinct values: $gains"
+    }
+    lassign $tables t0 t1 t2
+    set count [llength $t0]
+    if {$count < 2 || [llength $t1] != $count || [llength $t2] != $count} {
+        error "the three tables differ in length"
+    }
+    set rows {}
+    foreach r0 $t0 r1 $t1 r2 $t2 {
+        set f [lindex $r0 0]
+        foreach r [list $r0 $r1 $r2] {
+            if {[llength $r] != 3} { error "expected rows of f re im: $r" }
+            if {abs([lindex $r 0] - $f) > 1e-6 * abs($f)} {
+                error "the three tables differ in frequency at $f"
+            }
+        }
+        set z0 [lrange $r0 1 2]
+        set z1 [lrange $r1 1 2]
+        set z2 [lrange $r2 1 2]
+
+        # b - c Zk = (Zk - Z0) / gk for k = 1, 2
+        set d1 [settled::scale [settled::sub $z1 $z0] [expr {1.0 / $g1}]]
+        set d2 [settled::scale [settled::sub $z2 $z0] [expr {1.0 / $g2}]]
+        set c [settled::div [settled::sub $d1 $d2] [settled::sub $z2 $z1]]
+        set b [settled::add $d1 [settled::mul $c $z1]]
+        lappend rows [list $f $z0 $b $c]
+    }
+    return $rows
+}
+
+# ---- settled point --------------------------------------------------------
+
+# Arm impedance Rm + j(w Lm - 1/(w Cm)).
+proc settled::arm {f lm cm rm} {
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    list $rm [expr {$w * $lm - 1.0 / ($w * $cm)}]
+}
+
+# Cancelled gm at which Z(g) + Zarm(f) = 0; complex unless f is the settled one.
+proc settled::gain_at {row lm cm rm} {
+    lassign $row f a b c
+    set arm [settled::arm $f $lm $cm $rm]
+    settled::scale [settled::div [settled::add $a $arm] \
+                        [settled::add $b [settled::mul $c $arm]]] -1.0
+}
+
+proc settled::interpolate {r0 r1 f} {
+    set k [expr {($f - [lindex $r0 0]) / ([lindex $r1 0] - [lindex $r0 0])}]
+    set row [list $f]
+    foreach i {1 2 3} {
+        set x0 [lindex $r0 $i]
+        set x1 [lindex $r1 $i]
+        lappend row [settled::add $x0 [settled::scale [settled::sub $x1 $x0] $k]]
+    }
+    return $row
+}
+
+# The frequency where the arm's reactance cancels Im(Z) with -Re(Z) = Rm,
+# and the cancelled gm that gives it. Returns {f g}. A sign change of Im(g)
+# through a pole of g is no solution, nor is a negative g (a code that
+# cannot start) or one beyond gmax (the branch far above the core's gm).
+proc settled::solve {rows {lm ""} {cm ""} {rm ""} {gmax 0.1}} {
+    foreach name {lm cm rm} {
+        if {[set $name] eq ""} { set $name [set settled::$name] }
+    }
+    set found {}
+    set previous {}
+    foreach row $rows {
+        set g [settled::gain_at $row $lm $cm $rm]
+        if {$previous ne ""} {
+            lassign $previous r0 g0
+            set s0 [lindex $g0 1]
+            set s1 [lindex $g 1]
+            if {($s0 < 0 && $s1 >= 0) || ($s0 > 0 && $s1 <= 0)} {
+                set low $r0
+                set high $row
+                set slow $s0
+                for {set i 0} {$i < 60} {incr i} {
+                    set f [expr {0.5 * ([lindex $low 0] + [lindex $high 0])}]
+                    set mid [settled::interpolate $r0 $row $f]
+                    set s [lindex [settled::gain_at $mid $lm $cm $rm] 1]
+                    if {($s < 0) == ($slow < 0)} {
+                        set low $mid
+                        set slow $s
+                    } else {
+                        set high $mid
+                    }
+                }
+                set gm [settled::gain_at $mid $lm $cm $rm]
+                if {[lindex $gm 0] >= 0.0 && [lindex $gm 0] <= $gmax
+                    && abs([lindex $gm 1]) <= 1e-6 * (abs([lindex $g0 0]) + abs([lindex $g 0]))} {
+                    if {$found ne ""} { error "more than one settled point in the sweep" }
+                    set found [list $f [lindex $gm 0]]
+                }
+            }
+        }
+        set previous [list $row $g]
+    }
+    if {$found eq ""} { error "no settled point in the sweep" }
+    return $found
+}
+
+# ---- crystal offset -------------------------------------------------------
+
+# Motional inductance of a crystal whose series resonance moves by ppm, Cm kept.
+proc settled::lm_offset {ppm} {
+    variable lm
+    expr {$lm / pow(1.0 + 1e-6 * $ppm, 2)}
+}
+
+# Crystal offset in ppm, uniform over +-span, from a sample's seed. The seed
+# goes through MurmurHash3's 32-bit finalizer so that neighbouring seeds
+# spread over the whole span.
+proc settled::crystal_offset {seed {span 30.0}} {
+    if {![string is integer -strict $seed] || $seed < 0} { error "not a seed: $seed" }
+    set h [expr {($seed + 0x9e3779b9) & 0xffffffff}]
+    set h [expr {(($h ^ ($h >> 16)) * 0x85ebca6b) & 0xffffffff}]
+    set h [expr {(($h ^ ($h >> 13)) * 0xc2b2ae35) & 0xffffffff}]
+    set h [expr {$h ^ ($h >> 16)}]
+    expr {$span * (2.0 * $h / 4294967296.0 - 1.0)}
+}
+
+# ---- AC runs --------------------------------------------------------------
+
+# Coefficient rows of each code, from three AC runs a code of
+# benches/trimproc_ac.spice. Needs bench.tcl and a prepared run folder.
+proc settled::run_codes {name first last} {
+    variable gain_step
+    variable sweep
+    lassign $sweep points start stop
+    set params [dict create code_first $first code_last $last gain_step $gain_step \
+                    points $points f_start $start f_stop $stop]
+    bench::run $name $params benches/trimproc_ac.spice
+
+    set dir [bench::env SIGNOFF_DIR]
+    set gains [list 0.0 $gain_step [expr {2 * $gain_step}]]
+    set result [dict create]
+    for {set code $first} {$code <= $last} {incr code} {
+        set tables {}
+        foreach step {0 1 2} {
+            lappend tables [xtal::read_table [file join $dir trimac_${code}_$step] 3]
+        }
+        dict set result $code [settled::coefficients $tables $gains]
+    }
+    return $result
+}
+
+# ---- settled transient ----------------------------------------------------
+
+# Frequency and envelope growth of the arm current (column col of rows
+# {t ...}) over the whole cycles inside (t0, t1]. Trapezoidal integration
+# turns each step h into a rotation of 2 atan(w h / 2) rather than w h, so w
+# is solved from the steps actually taken. Returns {f growth}, growth being
+# d ln(Im)/dt in 1/s.
+proc settled::tran_frequency {rows col t0 t1} {
+    variable pi
+    set rises {}
+    set energies {}
+    set steps {}
+    set previous {}
+    set energy 0.0
+    foreach row $rows {
+        set t [lindex $row 0]
+        set i [lindex $row $col]
+        if {$t <= $t0 || $t > $t1} continue
+        if {$previous ne ""} {
+            lassign $previous tp ip
+            lappend steps [list $tp $t]
+            set energy [expr {$energy + 0.5 * ($ip * $ip + $i * $i) * ($t - $tp)}]
+            if {$ip < 0 && $i >= 0} {
+                set rise [expr {$tp - $ip * ($t - $tp) / ($i - $ip)}]
+                if {[llength $rises] > 0} {
+                    lappend energies [expr {$energy / ($rise - [lindex $rises end])}]
+                }
+                lappend rises $rise
+                set energy 0.0
+            }
+        }
+        set previous [list $t $i]
+    }
+    set cycles [expr {[llength $rises] - 1}]
+    if {$cycles < 10} { error "fewer than 10 cycles between $t0 and $t1" }
+    set first [lindex $rises 0]
+    set last [lindex $rises end]
+    set wraw [expr {2.0 * $pi * $cycles / ($last - $first)}]
+
+    # steps inside the cycles, the partial ones at both ends in part
+    set inside {}
+    foreach step $steps {
+        lassign $step ta tb
+        set ta [expr {max($ta, $first)}]
+        set tb [expr {min($tb, $last)}]
+        if {$tb > $ta} { lappend inside [expr {$tb - $ta}] }
+    }
+    set phase [expr {$wraw * ($last - $first)}]
+    set w $wraw
+    for {set n 0} {$n < 20} {incr n} {
+        set sum 0.0
+        set slope 0.0
+        foreach h $inside {
+            set sum [expr {$sum + 2.0 * atan($w * $h / 2.0)}]
+            set slope [expr {$slope + $h / (1.0 + pow($w * $h / 2.0, 2))}]
+        }
+        set w [expr {$w - ($sum - $phase) / $slope}]
+    }
+
+    # Amplitude from each cycle's mean square rather than its sampled peak,
+    # which is 0.05% rough at 100 steps a cycle.
+    set n [llength $energies]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] energy $energies {
+        set x [expr {0.5 * ($start + $stop) - $first}]
+        set y [expr {0.5 * log($energy)}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set growth [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    list [expr {$w / (2.0 * $pi)}] $growth
+}
+
+# Frequency at zero envelope growth between two runs {f growth} on either
+# side of the settled amplitude.
+proc settled::zero_growth {first second} {
+    lassign $first f1 g1
+    lassign $second f2 g2
+    if {($g1 > 0) == ($g2 > 0)} {
+        error "the two presets do not bracket the settled amplitude: growth $g1 and $g2"
+    }
+    expr {$f1 + ($f2 - $f1) * $g1 / ($g1 - $g2)}
+}

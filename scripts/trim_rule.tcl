@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# trim_rule.tcl  --  settled-gm rule against settled transients
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] settled_gm.tcl]
+
+# Arm presets on either side of the settled motional current, which sits
+# near 1.2 mA at tt at both code 10 and code 60. Two other codes can be
+# given as arguments.
+set currents {1.05e-3 1.35e-3}
+set codes {10 60}
+if {[llength $argv] == 2 && [lindex $argv 0] ne "tran"} { set codes $argv }
+set cycles 300
+set window 100
+set steps 100
+
+# ---- one transient, run as a child so that two can run at once -----------
+
+if {[lindex $argv 0] eq "tran"} {
+    lassign $argv - name code side ipre
+    bench::run $name [dict create code $code side $side ipre $ipre cycles $cycles steps $steps] \
+        benches/trimrule_tran.spice
+    exit 0
+}
+
+proc run_pair {jobs} {
+    set pipes {}
+    foreach job $jobs {
+        set pipe [open |[list tclsh [info script] tran {*}$job 2>@1] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list drain $pipe]
+        dict set ::open $pipe 1
+        lappend pipes $pipe
+    }
+    while {[dict size $::open] > 0} { vwait ::open }
+    foreach pipe $pipes {
+        if {[dict get $::failed $pipe] ne ""} { error "transient failed: [dict get $::failed $pipe]" }
+    }
+}
+
+proc drain {pipe} {
+    append ::output($pipe) [read $pipe]
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        set message ""
+        if {[catch {close $pipe} message] == 0} { set message "" }
+        if {$message ne ""} { set message "$::output($pipe) $message" }
+        dict set ::failed $pipe $message
+        dict unset ::open $pipe
+    }
+}
+
+# ---- AC rule --------------------------------------------------------------
+
+set dir [bench::prepare]
+set period [expr {1 / 24e6}]
+set ::open [dict create]
+set ::failed [dict create]
+foreach code $codes {
+    lassign [settled::solve [dict get [settled::run_codes trimrule_ac$code $code $code] $code]] f g
+    dict set ac $code $f
+    puts [format "ac_ppm_%d = %.3f" $code [expr {($f / 24e6 - 1) * 1e6}]]
+    puts [format "cancel_ms_%d = %.4f" $code [expr {1e3 * $g}]]
+}
+
+# ---- settled transients ---------------------------------------------------
+
+set jobs {}
+foreach code $codes {
+    foreach ipre $currents side {0 1} {
+        lappend jobs [list trimrule_${code}_$side $code $side $ipre]
+    }
+}
+run_pair [lrange $jobs 0 1]
+run_pair [lrange $jobs 2 3]
+
+set t1 [expr {$cycles * $period}]
+set t0 [expr {$t1 - $window * $period}]
+foreach code $codes {
+    set points {}
+    foreach side {0 1} {
+        set rows [xtal::read_table [file join $dir trimtran_${code}_$side] 4]
+        set rows [lmap row $rows {list [lindex $row 0] [lindex $row 3]}]
+        lassign [settled::tran_frequency $rows 1 $t0 $t1] f growth
+        puts [format "growth_%d_%d = %.1f" $code $side $growth]
+        lappend points [list $f $growth]
+    }
+    set f [settled::zero_growth {*}$points]
+    dict set tran $code $f
+    puts [format "tran_ppm_%d = %.3f" $code [expr {($f / 24e6 - 1) * 1e6}]]
+    puts [format "error_ppm_%d = %.3f" $code [expr {([dict get $ac $code] - $f) / 24e6 * 1e6}]]
+}
+
+# ---- figures --------------------------------------------------------------
+
+lassign $codes low high
+set span_ac [expr {([dict get $ac $low] - [dict get $ac $high]) / 24e6 * 1e6}]
+set span_tran [expr {([dict get $tran $low] - [dict get $tran $high]) / 24e6 * 1e6}]
+puts [format "span_ac_ppm = %.3f" $span_ac]
+puts [format "span_tran_ppm = %.3f" $span_tran]
+puts [format "span_error_ppm = %.3f" [expr {abs($span_ac - $span_tran)}]]
