@@ -28,7 +28,8 @@ let det_rel  = v(x1.n1) - v(vdd)/2
 meas tran t_por when porb_rel=0 rise=1
 meas tran t_det when det_rel=0 fall=last to=1m
 meas tran trip_v find v(vdd) at=t_por
-meas tran reset_v find v(vdd) when porb_rel=0 fall=1 from=1.05m
+* any fall after the release counts, the rise and hold included
+meas tran reset_v find v(vdd) when porb_rel=0 fall=1 from=$&t_por
 meas tran i_static avg i(vsup) from=1.04m to=1.05m
 let delay_us = 1e6*(t_por - t_det)
 let idd_ua = -1e6*i_static

@@ -184,3 +184,8 @@ are built in a later step.
      - minor
      - the procedure measures at the nominal code and takes the load scale at the middle of the range that keeps the crystal within +-30 ppm; on the pulling model it misses by 0.57 ppm against 1.35 ppm for a plain shift. The settled-gm rule that the table and the bench rest on misses settled transients by 51 ppm over codes 10 to 60, so the procedure is judged in the rule's terms only
      - rows trim_proc (10 samples) and trim_proc_corners; row trim_rule (listed); tests of the procedure
+   * - L8
+     - PORB released at 0.51 V (ff_hot) and 1.03 V (ss_cold), so a 50 mV dip under 1.08 V reset the loop at ss_cold
+     - serious
+     - the release balances a long PMOS at half a junction voltage against a long NMOS at 0.28 VDD, so it rests on the difference of the two thresholds, and hysteresis drops the tap to 0.25 VDD once released: release at 0.880 to 0.908 V and reset at 0.723 to 0.787 V over the four corners, 0.275 uA at ff_hot
+     - rows por_trip, por_hold and por_static at every corner; the crossing runs in doc/notes
