@@ -41,15 +41,17 @@ The table below gives each row's figure against its limit.
 | sleep_current      | at most 1 uA     | 0.59 uA    | 0.41 uA     | 0.68 uA     |
 | por_static         | at most 1 uA     | 0.53 uA    | 0.41 uA     | 0.61 uA     |
 
-The power-on reset bench gives the levels below. They are held to the window of
-0.8 to 1.0 V on release and at most 1.05 V on reset, which the project adds for
-the power-on reset.
+The power-on reset bench gives the levels below for the redesigned cell (power-on
+reset note), from `signoff sim build/scratch/crossings.toml por --corner CORNER`.
+The project holds release between 0.8 and 1.0 V and reset at most 1.05 V. The
+table of section 2 gives por_static and sleep_current of the earlier cell.
 
 | Figure   | ff_low  | ss_fastpass | ff_slowpass |
 |----------|---------|-------------|-------------|
-| trip_v   | 0.510 V | 1.080 V     | 0.425 V     |
-| reset_v  | none    | 1.031 V     | none        |
-| delay_us | 2.21    | 2.86        | 4.69        |
+| trip_v   | 0.879 V | 0.892 V     | 0.880 V     |
+| reset_v  | 0.724 V | 0.792 V     | 0.720 V     |
+| idd_ua   | 0.186   | 0.109       | 0.231       |
+| delay_us | 2.08    | 3.31        | 4.08        |
 
 ## 3. Misses
 
@@ -60,8 +62,5 @@ changed. A row at this crossing needs a corner of its own, because a row's
 `at` can move the supply and temperature but not the passives, so the miss is
 listed instead.
 
-The power-on reset misses at every crossing, as it does at the locked corners.
-At ss_fastpass it does not release until VDD has reached its final 1.08 V, and
-at ff_low and ff_slowpass it releases near 0.5 V and never resets on a 1 ms
-ramp down. The cause and the state of its redesign are in the power-on reset
-note.
+The earlier power-on reset missed at every crossing as it did at the locked
+corners. The redesigned cell holds its window at all three.
