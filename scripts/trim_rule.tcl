@@ -11,53 +11,15 @@ source [file join [file dirname [info script]] settled_gm.tcl]
 # given as arguments.
 set currents {1.05e-3 1.35e-3}
 set codes {10 60}
-if {[llength $argv] == 2 && [lindex $argv 0] ne "tran"} { set codes $argv }
+if {[llength $argv] == 2} { set codes $argv }
 set cycles 300
 set window 100
 set steps 100
-
-# ---- one transient, run as a child so that two can run at once -----------
-
-if {[lindex $argv 0] eq "tran"} {
-    lassign $argv - name code side ipre
-    bench::run $name [dict create code $code side $side ipre $ipre cycles $cycles steps $steps] \
-        benches/trimrule_tran.spice
-    exit 0
-}
-
-proc run_pair {jobs} {
-    set pipes {}
-    foreach job $jobs {
-        set pipe [open |[list tclsh [info script] tran {*}$job 2>@1] r]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list drain $pipe]
-        dict set ::open $pipe 1
-        lappend pipes $pipe
-    }
-    while {[dict size $::open] > 0} { vwait ::open }
-    foreach pipe $pipes {
-        if {[dict get $::failed $pipe] ne ""} { error "transient failed: [dict get $::failed $pipe]" }
-    }
-}
-
-proc drain {pipe} {
-    append ::output($pipe) [read $pipe]
-    if {[eof $pipe]} {
-        fconfigure $pipe -blocking 1
-        set message ""
-        if {[catch {close $pipe} message] == 0} { set message "" }
-        if {$message ne ""} { set message "$::output($pipe) $message" }
-        dict set ::failed $pipe $message
-        dict unset ::open $pipe
-    }
-}
 
 # ---- AC rule --------------------------------------------------------------
 
 set dir [bench::prepare]
 set period [expr {1 / 24e6}]
-set ::open [dict create]
-set ::failed [dict create]
 foreach code $codes {
     lassign [settled::solve [dict get [settled::run_codes trimrule_ac$code $code $code] $code]] f g
     dict set ac $code $f
@@ -67,14 +29,13 @@ foreach code $codes {
 
 # ---- settled transients ---------------------------------------------------
 
-set jobs {}
 foreach code $codes {
     foreach ipre $currents side {0 1} {
-        lappend jobs [list trimrule_${code}_$side $code $side $ipre]
+        bench::run trimrule_${code}_$side \
+            [dict create code $code side $side ipre $ipre cycles $cycles steps $steps] \
+            benches/trimrule_tran.spice
     }
 }
-run_pair [lrange $jobs 0 1]
-run_pair [lrange $jobs 2 3]
 
 set t1 [expr {$cycles * $period}]
 set t0 [expr {$t1 - $window * $period}]
