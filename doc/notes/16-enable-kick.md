@@ -13,7 +13,7 @@ with DETEN low and the arm preset to 0.35 V on XI, above the steady amplitude
 at that code. EN and the 41 code lines then fall together, each with a
 standard cell's 100 ps edge and 2 kohm, at eight phases across one period.
 Each phase runs 0.5 us past the edge, and one run at the first phase goes on for
-24 us to see XI's DC fall through Rb once the core is off.
+16 us to see XI's DC fall through Rb once the core is off.
 
 The plates do not reach the estimate. An off switch has its gate at VSS, so a
 drain pulled below VSS becomes the source of a conducting channel. The switch
@@ -21,18 +21,21 @@ conducts in reverse once its plate is about a threshold below VSS and returns
 charge from VSS through the channel, not through the junction. XO is held the
 same way by the core transistor, whose gate (XI) is high when XO is low.
 
-The table below gives the worst over the eight phases, from
-`signoff sim signoff/cisvel.toml kick --corner CORNER` with the bank schematic,
-before the drawn bank joined the benches. The junction current is the kit's n+
-to substrate diode (dantenna) with one switch drain's area and perimeter,
-biased at the lowest plate voltage.
+The table below gives the worst over the eight phases. The first three rows
+come from `bash .ci/run` on a clean clone of commit 86b8cee, with the drawn
+bank extracted. The ff_hot row comes from
+`signoff sim signoff/cisvel.toml kick --corner ff_hot` with the bank
+schematic, before the drawn bank joined the benches, and with 1 us per phase
+and a 24 us tail. The junction current is the kit's n+ to substrate diode
+(dantenna) with one switch drain's area and perimeter, biased at the lowest
+plate voltage.
 
-| Corner  | Lowest XI | Lowest XO | Lowest plate | Junction current per drain |
-|---------|-----------|-----------|--------------|----------------------------|
-| tt      | -0.305 V  | -0.054 V  | -0.429 V     | 0.004 nA                   |
-| ss_cold | -0.285 V  | -0.048 V  | -0.513 V     | 0.002 nA                   |
-| ss_hot  | -0.296 V  | -0.063 V  | -0.449 V     | 0.83 nA                    |
-| ff_hot  | -0.329 V  | -0.059 V  | -0.343 V     | 0.031 nA                   |
+| Corner  | Source    | Lowest XI | Lowest XO | Lowest plate | Junction current per drain |
+|---------|-----------|-----------|-----------|--------------|----------------------------|
+| tt      | extracted | -0.291 V  | -0.054 V  | -0.428 V     | 0.004 nA                   |
+| ss_cold | extracted | -0.268 V  | -0.048 V  | -0.512 V     | 0.002 nA                   |
+| ss_hot  | extracted | -0.282 V  | -0.064 V  | -0.448 V     | 0.82 nA                    |
+| ff_hot  | schematic | -0.329 V  | -0.059 V  | -0.343 V     | 0.031 nA                   |
 
 With 82 drains the worst case (ss_hot) injects under 70 nA for a fraction of
 each cycle, over a few cycles, until the plates have charged to where the
@@ -44,16 +47,16 @@ plates, the core gate, rhigh and the detector's coupling MIM).
 The bank is cleared at once, as before, and the kick is bounded by the off
 switch itself. The rows kick_plate (lowest plate at least -0.6 V) and
 kick_junction (at most 10 nA per drain, so 82 drains stay under 1 uA) hold it
-at every corner. Holding the bank while EN is low was not taken, because a
-restart after a long EN low would then begin at the held code, or clear it on
-the restart with the same kick.
+at tt, ss_cold and ss_hot. Holding the bank while EN is low was not taken,
+because a restart after a long EN low would then begin at the held code, or
+clear it on the restart with the same kick.
 
 A restart still begins at code 0. The restart bench (`scripts/restart_bench.tcl`)
 runs the whole macro with the loop logic at TRIM = 4: RDY at 1.99 us, EN low
 for 1 us, code 0 150 ns after EN returns, and RDY again 1.66 us later with the
-bank at code 4 (`signoff sim signoff/cisvel.toml restart --corner tt`, with the
-bank schematic). The length of the
-EN low does not enter, because the logic clears the code as soon as EN falls.
+bank at code 4. The clean-clone CI run of commit 86b8cee gave the same
+figures with the drawn bank extracted. The length of the EN low does not
+enter, because the logic clears the code as soon as EN falls.
 The rows restart_code and restart_error keep it at tt.
 
 Lowering TRIM after RDY opens one unit at a slot with the core biased, which
