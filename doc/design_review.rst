@@ -77,8 +77,8 @@ the item stands on the pending list of the sign-off.
    * - R11
      - EN low while the crystal rings kicks the nodes below VSS
      - minor
-     - not yet addressed
-     - transistor run with EN low after RDY is not built yet (listed)
+     - the off switch conducts in reverse and clamps its plate about a threshold below VSS (see L2)
+     - rows kick_plate, kick_junction, restart_code and restart_error
    * - R12
      - Core bias-loop phase margin drops without Cp
      - minor
@@ -92,8 +92,8 @@ the item stands on the pending list of the sign-off.
    * - R14
      - A typical-only trim table misses by 2.6 ppm at cap corners
      - minor
-     - the trim procedure is not built yet
-     - trimproc bench (listed)
+     - the procedure scales the table's load from its one measurement at the nominal code (see L7)
+     - rows trim_proc and trim_proc_corners
    * - R15
      - One inverter per unit inverts the drive
      - minor
@@ -123,8 +123,8 @@ rows of the project's own configuration where a part exists.
    * - C2
      - Code frequencies from the small-signal gm put the trim table up to 5 ppm off
      - serious
-     - the trim procedure must take each code's frequency at the gm that makes the real part equal to -Rm
-     - trimproc bench, not built yet (listed)
+     - the trim table takes each code's frequency at the gm that makes the real part equal to -Rm; settled transients read the span from code 10 to code 60 51 ppm smaller than this rule, so the fix is not complete
+     - trimproc bench; row trim_rule (listed)
    * - C3
      - DETEN is left high while EN is low
      - serious
@@ -157,7 +157,7 @@ are built in a later step.
    * - L2
      - EN low after RDY opens 41 units at once at a random phase while the crystal rings, and the plates were estimated to swing to -0.53 to -1.05 V
      - serious
-     - the kick bench shows the off switch conducting in reverse about a threshold below VSS, which clamps each plate at -0.34 to -0.51 V; the kit's junction model gives at most 0.83 nA per drain (ss_hot). The bank is still cleared at once, so a restart begins at code 0
+     - the kick bench shows the off switch conducting in reverse about a threshold below VSS, which clamps each plate at -0.34 to -0.51 V; the kit's junction model gives at most 0.82 nA per drain (ss_hot). The bank is still cleared at once, so a restart begins at code 0
      - rows kick_plate and kick_junction at every corner (eight phases each); rows restart_code and restart_error at tt
    * - L3
      - The rule of a trip at least three times the squarer's 45 mV needs 135 mV, above most of the trip window
