@@ -142,4 +142,16 @@ C {lab_pin.sym} 1400 -270 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1700 -330 0 0 {name=l81 sig_type=std_logic lab=PORB}
 C {lab_pin.sym} 1700 -270 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 -300 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2000 -330 0 0 {name=l83 sig_type=std_logic lab=T}
+C {lab_pin.sym} 2000 -270 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 -300 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2300 -330 0 0 {name=l85 sig_type=std_logic lab=H}
+C {lab_pin.sym} 2300 -270 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 -300 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 -330 0 0 {name=l87 sig_type=std_logic lab=J}
+C {lab_pin.sym} 2600 -270 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2900 -300 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2900 -330 0 0 {name=l89 sig_type=std_logic lab=JH}
+C {lab_pin.sym} 2900 -270 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {Estimated wire loads} 200 -200 0 0 0.25 0.25 {}

@@ -59,6 +59,11 @@ PORB (fast_delay_us). A fall during the rise or the hold is reported as
 reset_v, and a cell that never falls leaves reset_v unmeasured, which fails
 por_hold.
 
+The nets T, H, J and JH of the new circuit first had no estimated wire load.
+With 2 to 3 fF on each, `signoff sim signoff/cisvel.toml por --corner CORNER`
+gives the same trip_v, reset_v and idd_ua as the table below to the digits
+shown, at all four corners.
+
 The table below gives the four corners, from `signoff sim
 build/scratch/por.toml por --corner CORNER --out build/scratch/por_CORNER` on
 the schematic.
