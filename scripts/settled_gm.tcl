@@ -2,11 +2,13 @@
 # settled_gm.tcl  --  code frequency at the settled core gm
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] xtal.tcl]
+
 namespace eval settled {
-    variable lm        5.791e-3
-    variable cm        7.6e-15
+    variable lm        $::xtal::lm
+    variable cm        $::xtal::cm
     variable rm        20.0
-    variable pi        3.14159265358979
+    variable pi        $::xtal::pi
     variable gain_step 0.6e-3
     variable sweep     {13 23.99e6 24.02e6}
 }
