@@ -149,8 +149,8 @@ analysis.
 
 Rows that are not met or not built yet are listed in `signoff/pending` with
 their reasons. Besides the rows above, it holds the detector's trip at the
-crossing of slow transistors with fast passives (94.4 mV, doc/notes) and the
-planted circuit and logic faults.
+crossing of slow transistors with fast passives (94.4 mV, doc/notes), the
+planted circuit and logic faults, and the datasheet, which is not written yet.
 
 ## 4. Sign-off
 
