@@ -175,3 +175,71 @@ proc wave::code_at {rows cols t level} {
     }
     error "no point at or after $t"
 }
+
+# Clock frequency and XI amplitude in windows of the given length, streamed
+# from a wrdata file of rows {t clk t xi}, so that long runs need not be held
+# in memory. The frequency is the least-squares slope of the rising-edge
+# times against their count, which averages the interpolation error of each
+# edge. Returns rows {t_mid f amplitude}.
+proc wave::windows {path window level} {
+    set fh [open $path r]
+    set result {}
+    set start {}
+    set previous {}
+    set edges {}
+    set high -1e99
+    set low 1e99
+    set line_number 0
+    while {[gets $fh line] >= 0} {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 4} {
+            close $fh
+            error "$path line $line_number: expected 4 columns"
+        }
+        lassign $fields t clk - xi
+        if {![string is double -strict $t] || ![string is double -strict $clk] ||
+            ![string is double -strict $xi]} {
+            close $fh
+            error "$path line $line_number: not a number"
+        }
+        if {$start eq ""} { set start $t }
+        if {$t > $start + $window} {
+            lappend result [wave::window_row $start $window $edges $high $low]
+            set start [expr {$start + $window}]
+            set edges {}
+            set high -1e99
+            set low 1e99
+        }
+        if {$previous ne ""} {
+            lassign $previous tp cp
+            if {$cp < $level && $clk >= $level} {
+                lappend edges [expr {$tp + ($level - $cp) / ($clk - $cp) * ($t - $tp)}]
+            }
+        }
+        if {$xi > $high} { set high $xi }
+        if {$xi < $low} { set low $xi }
+        set previous [list $t $clk]
+    }
+    close $fh
+    if {[llength $result] == 0} { error "$path holds less than one window" }
+    return $result
+}
+
+proc wave::window_row {start window edges high low} {
+    set n [llength $edges]
+    if {$n < 10} { error "fewer than 10 clock edges in the window at $start" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set i 0
+    foreach t $edges {
+        set y [expr {$t - [lindex $edges 0]}]
+        set sx [expr {$sx + $i}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $i * $i}]
+        set sxy [expr {$sxy + $i * $y}]
+        incr i
+    }
+    set period [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    list [expr {$start + 0.5 * $window}] [expr {1.0 / $period}] [expr {0.5 * ($high - $low)}]
+}

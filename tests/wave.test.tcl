@@ -200,4 +200,56 @@ test printed-garbled {a figure that is not a number fails} -body {
     bench::printed "code = forty\n" code
 } -returnCodes error -match glob -result {*printed no code*}
 
+
+# ---- windows of a long run ------------------------------------------------
+
+# wrdata rows {t clk t xi}: a clock (a clipped sine) of the given periods in
+# turn, one per span, and XI a sine of amplitude a, 100 points a cycle
+proc window_file {spans a} {
+    set path [tcltest::makeFile {} window_wave.txt]
+    set fh [open $path w]
+    set t 0.0
+    set phase 0.0
+    foreach span $spans {
+        lassign $span period duration
+        set h [expr {$period / 100.0}]
+        set end [expr {$t + $duration}]
+        while {$t < $end - 0.5 * $h} {
+            set clk [expr {min(1.2, max(0.0, 0.6 + 6.0 * sin(2 * 3.14159265358979 * $phase)))}]
+            set xi [expr {0.4 + $a * sin(2 * 3.14159265358979 * $phase)}]
+            puts $fh "$t $clk $t $xi"
+            set t [expr {$t + $h}]
+            set phase [expr {$phase + 0.01}]
+        }
+    }
+    close $fh
+    return $path
+}
+
+test windows-frequency {a 25 MHz clock reads 25 MHz in each window, XI 0.3 V} -body {
+    set rows [wave::windows [window_file {{40e-9 2.1e-6}} 0.3] 1e-6 0.6]
+    lmap row $rows {list [format %.4f [expr {1e-6 * [lindex $row 1]}]] [format %.3f [lindex $row 2]]}
+} -result {{25.0000 0.300} {25.0000 0.300}}
+
+test windows-order {the period steps from 40 to 50 ns at 1 us, read in order} -body {
+    set rows [wave::windows [window_file {{40e-9 1e-6} {50e-9 1.1e-6}} 0.2] 0.5e-6 0.6]
+    lmap row [lreplace $rows 1 1] {list [format %.2f [expr {1e6 * [lindex $row 0]}]] [format %.4f [expr {1e-6 * [lindex $row 1]}]]}
+} -result {{0.25 25.0000} {1.25 20.0000} {1.75 20.0000}}
+
+test windows-garbled {a garbled number fails} -body {
+    wave::windows [file join [file dirname [info script]] cases settle_garbled.txt] 1e-9 0.6
+} -returnCodes error -match glob -result {*not a number*}
+
+test windows-columns {rows of two columns fail} -body {
+    wave::windows [file join [file dirname [info script]] cases z_two_columns.txt] 1e-9 0.6
+} -returnCodes error -match glob -result {*expected 4 columns*}
+
+test windows-missing {a missing file fails} -body {
+    wave::windows [file join [file dirname [info script]] cases no_such_wave.txt] 1e-6 0.6
+} -returnCodes error -match glob -result {*no such file*}
+
+test windows-short {a run shorter than one window fails} -body {
+    wave::windows [window_file {{40e-9 0.5e-6}} 0.3] 1e-6 0.6
+} -returnCodes error -match glob -result {*less than one window*}
+
 cleanupTests
