@@ -20,11 +20,17 @@ set log [read [open [file join $dir run.log] r]]
 set amplitude [expr {[bench::printed $log xo_dc_v] - 0.05}]
 set im [expr {$amplitude / $volts_per_amp}]
 
-# floor from XO's own density, the squarer's input
+# floor from XO's own density
 set node [xtal::read_table [file join $dir noise_xo] 2]
 set vn [bench::magnitude_at [lmap row $node {list [lindex $row 0] [lindex $row 1] 0.0}] $f 1 2]
 
+# squarer's own density at its switching point, referred to XO
+set squarer [xtal::read_table [file join $dir noise_squarer] 2]
+set vsq [bench::magnitude_at [lmap row $squarer {list [lindex $row 0] [lindex $row 1] 0.0}] $f 1 2]
+
+puts "method: estimate from .noise, no periodic noise analysis"
 puts [format "en_nv = %.3f" [expr {1e9 * $en}]]
 puts [format "im_ua = %.1f" [expr {1e6 * $im}]]
 puts [format "vn_xo_nv = %.3f" [expr {1e9 * $vn}]]
-puts [format "pn100k_dbc = %.1f" [xtal::phase_noise $en $im $vn $amplitude 100e3]]
+puts [format "vn_sq_nv = %.3f" [expr {1e9 * $vsq}]]
+puts [format "pn100k_dbc = %.1f" [xtal::phase_noise $en $im [list $vn $vsq] $amplitude 100e3]]

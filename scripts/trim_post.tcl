@@ -7,9 +7,12 @@ source [file join [file dirname [info script]] xtal.tcl]
 
 set dir $env(SIGNOFF_DIR)
 set freqs {}
+set rns {}
 for {set code 0} {$code < 64} {incr code} {
     set table [xtal::read_table [file join $dir trim_code$code] 3]
-    lappend freqs [lindex [xtal::arm_resonance $table] 0]
+    lassign [xtal::arm_resonance $table] f rn
+    lappend freqs $f
+    lappend rns $rn
 }
 
 set figures [xtal::trim_figures $freqs 24.0e6]
@@ -21,10 +24,10 @@ puts "reversals = [dict get $figures reversals]"
 
 # the table of codes, for the datasheet
 set fh [open [file join $dir trim_table.csv] w]
-puts $fh "code,f_hz,ppm"
+puts $fh "code,f_hz,ppm,rn_ohm"
 set code 0
-foreach f $freqs p [dict get $figures ppm] {
-    puts $fh [format "%d,%.2f,%.3f" $code $f $p]
+foreach f $freqs p [dict get $figures ppm] rn $rns {
+    puts $fh [format "%d,%.2f,%.3f,%.1f" $code $f $p $rn]
     incr code
 }
 close $fh

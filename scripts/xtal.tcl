@@ -107,16 +107,23 @@ proc xtal::trim_figures {freqs target {window 50.0}} {
 
 # SSB phase noise in dBc/Hz at offset df. The noise voltage density en
 # (V/sqrt(Hz)) in series with the arm, which carries a motional current of peak
-# im, sees 2 Lm dw near resonance; the node density vn on a node swinging a
-# peak of amplitude adds the floor. Half of each noise is phase noise.
+# im, sees 2 Lm dw near resonance. The floor is the sum of the uncorrelated
+# densities in the list vn, each referred to a node swinging a peak of
+# amplitude. Half of each noise is phase noise.
 proc xtal::phase_noise {en im vn amplitude df} {
     variable lm
     variable pi
-    foreach value [list $en $im $vn $amplitude $df] {
-        if {$value <= 0} { error "phase noise needs positive inputs" }
+    if {[llength $vn] == 0} { error "phase noise needs a floor density" }
+    foreach value [concat [list $en $im $amplitude $df] $vn] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "phase noise needs positive inputs"
+        }
     }
     set z [expr {2.0 * $lm * 2.0 * $pi * $df}]
     set resonator [expr {($en * $en) / ($z * $z * $im * $im)}]
-    set floor [expr {($vn * $vn) / ($amplitude * $amplitude)}]
+    set floor 0.0
+    foreach density $vn {
+        set floor [expr {$floor + ($density * $density) / ($amplitude * $amplitude)}]
+    }
     return [expr {10.0 * log10($resonator + $floor)}]
 }

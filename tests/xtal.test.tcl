@@ -126,6 +126,23 @@ test noise-floor {node noise alone: 1 nV on 0.3 V} -body {
     format %.2f [xtal::phase_noise 1e-15 1e-3 1e-9 0.3 100e3]
 } -result -169.54
 
+test noise-floor-sum {3 nV and 4 nV on 0.3 V add in power, as 5 nV} -body {
+    format %.2f [xtal::phase_noise 1e-15 1e-3 {3e-9 4e-9} 0.3 100e3]
+} -result -155.56
+
+test noise-floor-order {the floor densities may come in either order} -body {
+    expr {[xtal::phase_noise 1e-15 1e-3 {4e-9 3e-9} 0.3 100e3]
+          == [xtal::phase_noise 1e-15 1e-3 {3e-9 4e-9} 0.3 100e3]}
+} -result 1
+
+test noise-floor-zero {a zero density in the floor fails} -body {
+    xtal::phase_noise 1e-9 1e-3 {2e-9 0} 0.3 100e3
+} -returnCodes error -match glob -result {*positive*}
+
+test noise-floor-empty {an empty floor fails} -body {
+    xtal::phase_noise 1e-9 1e-3 {} 0.3 100e3
+} -returnCodes error -match glob -result {*floor*}
+
 test noise-zero {a zero input fails} -body {
     xtal::phase_noise 0 1e-3 1e-9 0.3 100e3
 } -returnCodes error -match glob -result {*positive*}

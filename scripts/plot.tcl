@@ -1,0 +1,426 @@
+# ---------------------------------------------------------------------------
+# plot.tcl  --  datasheet line plots as SVG and PNG
+# ---------------------------------------------------------------------------
+
+namespace eval plot {
+    variable width   640
+    variable height  400
+    variable left    72.5
+    variable right   490.5
+    variable top     36.5
+    variable bottom  344.5
+    variable font    "DejaVu Sans"
+    variable colours {#1f5fa8 #c0392b #2e8b57 #8e44ad #d68910 #555555}
+}
+
+# ---- tables ---------------------------------------------------------------
+
+# A table with a header line of column names, comma or space separated, and
+# '#' comments. Returns a dict of column name to values; anything else fails.
+proc plot::read_table {path} {
+    if {![file readable $path]} { error "no table $path" }
+    set fh [open $path r]
+    set names {}
+    set rows {}
+    while {[gets $fh line] >= 0} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {[^\s,]+} $line]
+        if {$names eq ""} {
+            set names $fields
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            close $fh
+            error "$path: expected [llength $names] columns: $line"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                close $fh
+                error "$path: not a number: $value"
+            }
+        }
+        lappend rows $fields
+    }
+    close $fh
+    if {[llength $rows] < 2} { error "$path: fewer than two rows" }
+
+    set table [dict create]
+    foreach name $names {
+        if {[string is double -strict $name]} { error "$path: no header line" }
+        dict set table $name {}
+    }
+    foreach row $rows {
+        foreach name $names value $row { dict lappend table $name $value }
+    }
+    return $table
+}
+
+proc plot::column {table name} {
+    if {![dict exists $table $name]} { error "no column $name" }
+    return [dict get $table $name]
+}
+
+# Per-cycle high and low of a wrdata file of pairs {t v t v ...}, read line
+# by line because a start-up run holds some 10^5 rows. Column col is the one
+# enveloped; the last value of column other in each cycle is kept with it.
+# Returns rows {t high low other}.
+proc plot::envelope {path period col other} {
+    if {![file readable $path]} { error "no waveform $path" }
+    set fh [open $path r]
+    set rows {}
+    set cycle -1
+    while {[gets $fh line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] <= max($col, $other)} {
+            close $fh
+            error "$path: too few columns: $line"
+        }
+        set t [lindex $line 0]
+        set v [lindex $line $col]
+        set w [lindex $line $other]
+        if {![string is double -strict $t] || ![string is double -strict $v]
+            || ![string is double -strict $w]} {
+            close $fh
+            error "$path: not a number: $line"
+        }
+        set index [expr {int(floor($t / $period))}]
+        if {$index != $cycle} {
+            if {$cycle >= 0} { lappend rows [list [expr {$cycle * $period}] $high $low $last] }
+            set cycle $index
+            set high $v
+            set low $v
+        }
+        if {$v > $high} { set high $v }
+        if {$v < $low} { set low $v }
+        set last $w
+    }
+    close $fh
+    if {$cycle >= 0} { lappend rows [list [expr {$cycle * $period}] $high $low $last] }
+    if {[llength $rows] < 2} { error "$path: fewer than two cycles" }
+    return $rows
+}
+
+# At most 2 n points of a series, the lowest and the highest of each of n
+# bins in x, in order, so that steps and spikes survive.
+proc plot::thin {xs ys n} {
+    if {[llength $xs] <= 2 * $n} { return [list $xs $ys] }
+    set x0 [lindex $xs 0]
+    set span [expr {[lindex $xs end] - $x0}]
+    set outx {}
+    set outy {}
+    set bin -1
+    foreach x $xs y $ys {
+        set k [expr {$span > 0 ? min($n - 1, int(($x - $x0) / $span * $n)) : 0}]
+        if {$k != $bin} {
+            if {$bin >= 0} {
+                foreach point [lsort -real -index 0 [list $low $high]] {
+                    lappend outx [lindex $point 0]
+                    lappend outy [lindex $point 1]
+                }
+            }
+            set bin $k
+            set low [list $x $y]
+            set high [list $x $y]
+        }
+        if {$y < [lindex $low 1]} { set low [list $x $y] }
+        if {$y > [lindex $high 1]} { set high [list $x $y] }
+    }
+    foreach point [lsort -real -index 0 [list $low $high]] {
+        lappend outx [lindex $point 0]
+        lappend outy [lindex $point 1]
+    }
+    return [list $outx $outy]
+}
+
+# ---- axes -----------------------------------------------------------------
+
+# Axis from lo to hi in steps of 1, 2 or 5 times a power of ten, some five
+# to ten ticks. Returns {min max step}.
+proc plot::ticks {lo hi} {
+    if {$lo > $hi} { error "axis from $lo down to $hi" }
+    if {$lo == $hi} {
+        set pad [expr {$lo == 0 ? 1.0 : abs($lo) * 0.1}]
+        set lo [expr {$lo - $pad}]
+        set hi [expr {$hi + $pad}]
+    }
+    set raw [expr {($hi - $lo) / 6.0}]
+    set power [expr {10.0 ** floor(log10($raw))}]
+    set mantissa [expr {$raw / $power}]
+    if {$mantissa < 1.5} {
+        set step $power
+    } elseif {$mantissa < 3.0} {
+        set step [expr {2.0 * $power}]
+    } elseif {$mantissa < 7.0} {
+        set step [expr {5.0 * $power}]
+    } else {
+        set step [expr {10.0 * $power}]
+    }
+    set min [expr {floor($lo / $step + 1e-9) * $step}]
+    set max [expr {ceil($hi / $step - 1e-9) * $step}]
+    return [list $min $max $step]
+}
+
+# value on the axis lo..hi to a pixel between from and to
+proc plot::map {value lo hi from to} {
+    expr {$from + ($value - $lo) / double($hi - $lo) * ($to - $from)}
+}
+
+# centre of the pixel, so that a 1-pixel line stays one pixel wide
+proc plot::crisp {position} {
+    format %.1f [expr {floor($position) + 0.5}]
+}
+
+proc plot::label {value step} {
+    set digits [expr {max(0, -int(floor(log10($step) + 1e-9)))}]
+    set text [format %.*f $digits $value]
+    if {[regexp {^-0\.?0*$} $text]} { set text [string range $text 1 end] }
+    return $text
+}
+
+# ---- chart ----------------------------------------------------------------
+
+# Writes an SVG line plot. series is a list of dicts with label, x and y;
+# limits a list of {value label} drawn as dashed horizontal lines. Options:
+# title, xlabel, ylabel, xrange {lo hi}, yrange {lo hi}.
+# ImageMagick's own SVG renderer starts with a stroke opacity of 0, so every
+# stroked element sets stroke-opacity or it is not drawn.
+proc plot::svg {path series limits options} {
+    variable width
+    variable height
+    variable left
+    variable right
+    variable top
+    variable bottom
+    variable font
+    variable colours
+
+    if {[llength $series] == 0} { error "nothing to plot in $path" }
+    set title  [expr {[dict exists $options title] ? [dict get $options title] : ""}]
+    set xlabel [expr {[dict exists $options xlabel] ? [dict get $options xlabel] : ""}]
+    set ylabel [expr {[dict exists $options ylabel] ? [dict get $options ylabel] : ""}]
+
+    # data ranges, limit lines included
+    set xs {}
+    set ys {}
+    foreach item $series {
+        set x [dict get $item x]
+        set y [dict get $item y]
+        if {[llength $x] != [llength $y] || [llength $x] < 2} {
+            error "series [dict get $item label]: x and y do not pair up"
+        }
+        lappend xs {*}$x
+        lappend ys {*}$y
+    }
+    foreach limit $limits { lappend ys [lindex $limit 0] }
+    set xr [expr {[dict exists $options xrange] ? [dict get $options xrange]
+                  : [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}]
+    set yr [expr {[dict exists $options yrange] ? [dict get $options yrange]
+                  : [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]}]
+    lassign [plot::ticks {*}$xr] x0 x1 xstep
+    lassign [plot::ticks {*}$yr] y0 y1 ystep
+
+    set out {}
+    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\"\
+        font-family=\"$font\" font-size=\"12\">"
+    lappend out "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$height\" fill=\"white\"/>"
+
+    # grid and tick labels
+    for {set value $x0} {$value <= $x1 + $xstep / 2} {set value [expr {$value + $xstep}]} {
+        set px [plot::crisp [plot::map $value $x0 $x1 $left $right]]
+        lappend out "<line x1=\"$px\" y1=\"$top\" x2=\"$px\" y2=\"$bottom\" stroke=\"#dddddd\" stroke-width=\"1\" stroke-opacity=\"1\"/>"
+        lappend out "<text x=\"$px\" y=\"[expr {$bottom + 16}]\" text-anchor=\"middle\">[plot::label $value $xstep]</text>"
+    }
+    for {set value $y0} {$value <= $y1 + $ystep / 2} {set value [expr {$value + $ystep}]} {
+        set py [plot::crisp [plot::map $value $y0 $y1 $bottom $top]]
+        lappend out "<line x1=\"$left\" y1=\"$py\" x2=\"$right\" y2=\"$py\" stroke=\"#dddddd\" stroke-width=\"1\" stroke-opacity=\"1\"/>"
+        lappend out "<text x=\"[expr {$left - 6}]\" y=\"[format %.1f [expr {$py + 4}]]\" text-anchor=\"end\">[plot::label $value $ystep]</text>"
+    }
+    lappend out "<rect x=\"$left\" y=\"$top\" width=\"[expr {$right - $left}]\" height=\"[expr {$bottom - $top}]\"\
+        fill=\"none\" stroke=\"black\" stroke-width=\"1\" stroke-opacity=\"1\"/>"
+
+    # titles
+    set middle [expr {($left + $right) / 2}]
+    lappend out "<text x=\"$middle\" y=\"22\" text-anchor=\"middle\" font-size=\"14\">[plot::escape $title]</text>"
+    lappend out "<text x=\"$middle\" y=\"[expr {$bottom + 40}]\" text-anchor=\"middle\">[plot::escape $xlabel]</text>"
+    set ymiddle [expr {($top + $bottom) / 2}]
+    lappend out "<text x=\"18\" y=\"$ymiddle\" text-anchor=\"middle\"\
+        transform=\"rotate(-90 18 $ymiddle)\">[plot::escape $ylabel]</text>"
+
+    # limit lines
+    foreach limit $limits {
+        lassign $limit value text
+        set py [plot::crisp [plot::map $value $y0 $y1 $bottom $top]]
+        lappend out "<line x1=\"$left\" y1=\"$py\" x2=\"$right\" y2=\"$py\" stroke=\"#b03a2e\"\
+            stroke-width=\"1.2\" stroke-opacity=\"1\" stroke-dasharray=\"6,4\"/>"
+        lappend out "<text x=\"[expr {$right - 4}]\" y=\"[format %.1f [expr {$py - 4}]]\" text-anchor=\"end\"\
+            fill=\"#b03a2e\" font-size=\"11\">[plot::escape $text]</text>"
+    }
+
+    # series and legend
+    set index 0
+    foreach item $series {
+        set colour [lindex $colours [expr {$index % [llength $colours]}]]
+        set points {}
+        foreach x [dict get $item x] y [dict get $item y] {
+            lappend points [format %.1f,%.1f [plot::map $x $x0 $x1 $left $right] \
+                                [plot::map $y $y0 $y1 $bottom $top]]
+        }
+        lappend out "<polyline fill=\"none\" stroke=\"$colour\" stroke-width=\"1.6\" stroke-opacity=\"1\"\
+            points=\"[join $points { }]\"/>"
+        set ly [expr {$top + 12 + 20 * $index}]
+        lappend out "<line x1=\"[expr {$right + 12}]\" y1=\"$ly\" x2=\"[expr {$right + 36}]\" y2=\"$ly\"\
+            stroke=\"$colour\" stroke-width=\"2\" stroke-opacity=\"1\"/>"
+        lappend out "<text x=\"[expr {$right + 42}]\" y=\"[expr {$ly + 4}]\">[plot::escape [dict get $item label]]</text>"
+        incr index
+    }
+    lappend out "</svg>"
+
+    set fh [open $path w]
+    puts $fh [join $out \n]
+    close $fh
+    return $path
+}
+
+proc plot::escape {text} {
+    string map {& &amp; < &lt; > &gt; \" &quot;} $text
+}
+
+# SVG to a 64-colour PNG, tagged with its generator
+proc plot::png {svg png} {
+    file mkdir [file dirname $png]
+    exec magick $svg -colors 64 -set comment "Generated by scripts/plot.tcl" PNG8:$png
+    if {![file exists $png] || [file size $png] == 0} { error "magick wrote no $png" }
+    return $png
+}
+
+proc plot::chart {png series limits options} {
+    set svg [file rootname $png].svg
+    plot::svg $svg $series $limits $options
+    plot::png $svg $png
+    file delete $svg
+    return $png
+}
+
+# ---- datasheet curves -----------------------------------------------------
+
+# corner=path arguments to a list of {corner path}
+proc plot::pairs {arguments} {
+    set pairs {}
+    foreach argument $arguments {
+        if {![regexp {^([^=]+)=(.+)$} $argument -> corner path]} {
+            error "expected CORNER=FILE: $argument"
+        }
+        lappend pairs [list $corner $path]
+    }
+    if {[llength $pairs] == 0} { error "no CORNER=FILE given" }
+    return $pairs
+}
+
+# frequency against code from the trim bench's trim_table.csv, ppm from 24.000 MHz
+proc plot::frequency {png arguments} {
+    set series {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner path
+        set table [plot::read_table $path]
+        set ppm [lmap f [plot::column $table f_hz] {expr {($f / 24.0e6 - 1.0) * 1e6}}]
+        lappend series [dict create label $corner x [plot::column $table code] y $ppm]
+    }
+    plot::chart $png $series {{50 "+50 ppm"} {-50 "-50 ppm"}} \
+        {title "Frequency against bank code" xlabel "bank code"
+         ylabel "frequency error from 24.000 MHz (ppm)"}
+}
+
+# negative resistance against code from the same tables
+proc plot::rn {png arguments} {
+    set series {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner path
+        set table [plot::read_table $path]
+        lappend series [dict create label $corner x [plot::column $table code] \
+                            y [plot::column $table rn_ohm]]
+    }
+    plot::chart $png $series {{400 "400 ohm, code 0"} {60 "60 ohm, nominal code"}} \
+        {title "Negative resistance against bank code" xlabel "bank code"
+         ylabel "negative resistance (ohm)"}
+}
+
+# CLK's per-cycle high and low and RDY from the start bench's start_wave
+proc plot::clock {png wave vdd} {
+    set rows [plot::envelope $wave [expr {1.0 / 24e6}] 1 3]
+    set t [lmap row $rows {expr {1e6 * [lindex $row 0]}}]
+    set series {}
+    foreach label {"CLK high" "CLK low" "RDY"} index {1 2 3} {
+        lassign [plot::thin $t [lmap row $rows {lindex $row $index}] 600] x y
+        lappend series [dict create label $label x $x y $y]
+    }
+    plot::chart $png $series [list [list [expr {0.9 * $vdd}] "90% VDD"] [list [expr {0.1 * $vdd}] "10% VDD"]] \
+        {title "Start-up from EN at tt, transistors" xlabel "time (us)" ylabel "voltage (V)"}
+}
+
+# A model record per corner, columns time (s), amplitude (V), code,
+# frequency (Hz) and idd (A): envelope, code, supply current and frequency
+# over time.
+proc plot::model {prefix arguments} {
+    set pairs [plot::pairs $arguments]
+    set curves {
+        amplitude "XI amplitude (mV)"  1e3 "Start-up envelope, model"
+        code      "bank code"          1   "Bank code during start-up, model"
+        idd       "supply current (uA)" 1e6 "Supply current during start-up, model"
+    }
+    set written {}
+    foreach {name ylabel scale title} $curves {
+        set series {}
+        foreach pair $pairs {
+            lassign $pair corner path
+            set table [plot::read_table $path]
+            set t [lmap value [plot::column $table time] {expr {1e6 * $value}}]
+            set y [lmap value [plot::column $table $name] {expr {$scale * $value}}]
+            lassign [plot::thin $t $y 600] x y
+            lappend series [dict create label $corner x $x y $y]
+        }
+        lappend written [plot::chart ${prefix}_$name.png $series {} \
+                             [list title $title xlabel "time (us)" ylabel $ylabel]]
+    }
+
+    # frequency against each run's own final frequency, with the 20 ppm band
+    set series {}
+    foreach pair $pairs {
+        lassign $pair corner path
+        set table [plot::read_table $path]
+        set t [lmap value [plot::column $table time] {expr {1e6 * $value}}]
+        set f [plot::column $table frequency]
+        set final [lindex $f end]
+        if {$final <= 0} { error "$path: final frequency $final" }
+        set y [lmap value $f {expr {($value / $final - 1.0) * 1e6}}]
+        lassign [plot::thin $t $y 600] x y
+        lappend series [dict create label $corner x $x y $y]
+    }
+    lappend written [plot::chart ${prefix}_frequency.png $series {{20 "+20 ppm"} {-20 "-20 ppm"}} \
+                         {title "Frequency during start-up, model" xlabel "time (us)"
+                          ylabel "error from the final frequency (ppm)"}]
+    return $written
+}
+
+proc plot::main {arguments} {
+    set usage "usage: plot.tcl frequency|rn PNG CORNER=TABLE ...\n\
+        \       plot.tcl clock PNG WAVE VDD\n\
+        \       plot.tcl model PREFIX CORNER=RECORD ..."
+    if {[llength $arguments] < 3} { error $usage }
+    set arguments [lassign $arguments kind target]
+    switch -- $kind {
+        frequency { set written [plot::frequency $target $arguments] }
+        rn        { set written [plot::rn $target $arguments] }
+        clock     { set written [plot::clock $target {*}$arguments] }
+        model     { set written [plot::model $target $arguments] }
+        default   { error $usage }
+    }
+    foreach png $written { puts "plot: wrote $png ([file size $png] bytes)" }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {plot::main $argv} message]} {
+        puts stderr "plot: $message"
+        exit 1
+    }
+}

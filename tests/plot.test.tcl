@@ -1,0 +1,182 @@
+# ---------------------------------------------------------------------------
+# plot.test.tcl  --  tests of the datasheet plot generator
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set here [file dirname [info script]]
+source [file join $here .. scripts plot.tcl]
+set cases [file join $here cases]
+set scratch [file join [temporaryDirectory] plot_test_[pid]]
+file mkdir $scratch
+
+# ---- axes -----------------------------------------------------------------
+
+test ticks-codes {codes 0 to 63 get steps of 10} -body {
+    plot::ticks 0 63
+} -result {0.0 70.0 10.0}
+
+test ticks-ppm {a span across zero rounds out to whole steps} -body {
+    plot::ticks -182.3 431.9
+} -result {-200.0 500.0 100.0}
+
+test ticks-five {a 230 span takes steps of 50} -body {
+    plot::ticks 0 230
+} -result {0.0 250.0 50.0}
+
+test ticks-flat {a flat series still gets an axis} -body {
+    lmap value [plot::ticks 5 5] {format %.1f $value}
+} -result {4.4 5.6 0.2}
+
+test ticks-reversed {an axis running down fails} -body {
+    plot::ticks 3 1
+} -returnCodes error -match glob -result {*down*}
+
+test map-x {a quarter of the x axis} -body {
+    format %.1f [plot::map 25 0 100 72 490]
+} -result 176.5
+
+test map-y {y runs up the page} -body {
+    format %.1f [plot::map 25 0 100 344 36]
+} -result 267.0
+
+test label-digits {labels carry the digits of their step} -body {
+    list [plot::label 0.02 0.01] [plot::label 200.0 100.0] [plot::label -0.0 0.5]
+} -result {0.02 200 0.0}
+
+# ---- tables ---------------------------------------------------------------
+
+test table-record {a model record reads by column name} -body {
+    set table [plot::read_table [file join $cases plot_record.csv]]
+    list [dict keys $table] [lindex [plot::column $table code] end] \
+        [lindex [plot::column $table amplitude] 4]
+} -result {{time amplitude code frequency idd} 41 0.12}
+
+test table-missing {a missing file fails} -body {
+    plot::read_table [file join $cases no_such_table.csv]
+} -returnCodes error -match glob -result {no table*}
+
+test table-garbled {a damaged number fails} -body {
+    plot::read_table [file join $cases plot_garbled.csv]
+} -returnCodes error -match glob -result {*not a number: 24009820.5x}
+
+test table-short {a row cut short fails} -body {
+    plot::read_table [file join $cases plot_short.csv]
+} -returnCodes error -match glob -result {*expected 4 columns*}
+
+test table-header {numbers in place of a header fail} -body {
+    set path [file join $::scratch headless.csv]
+    set fh [open $path w]
+    puts $fh "0,1\n1,2\n2,3"
+    close $fh
+    plot::read_table $path
+} -returnCodes error -match glob -result {*no header line}
+
+test table-column {an absent column fails} -body {
+    plot::column [plot::read_table [file join $cases plot_record.csv]] rn_ohm
+} -returnCodes error -result {no column rn_ohm}
+
+# ---- waveforms ------------------------------------------------------------
+
+# pairs {t clk t rdy}: a 40 ns square wave of amplitude 0.1 V times the
+# cycle number, RDY rising in cycle 4
+proc square_wave {path} {
+    set fh [open $path w]
+    for {set i 0} {$i < 60} {incr i} {
+        set t [expr {$i * 4e-9}]
+        set cycle [expr {$i / 10}]
+        set clk [expr {($i % 10) < 5 ? 0.1 * $cycle : -0.1 * $cycle}]
+        set rdy [expr {$cycle >= 4 ? 1.2 : 0.0}]
+        puts $fh "$t $clk $t $rdy"
+    }
+    close $fh
+}
+
+test envelope-cycles {per-cycle high and low of a growing square wave} -body {
+    set path [file join $::scratch wave]
+    square_wave $path
+    set rows [plot::envelope $path 40e-9 1 3]
+    set third [lindex $rows 3]
+    list [llength $rows] [format %.1f [lindex $third 1]] [format %.1f [lindex $third 2]] \
+        [lindex $rows 3 3] [lindex $rows 4 3]
+} -result {6 0.3 -0.3 0.0 1.2}
+
+test envelope-missing {a missing waveform fails} -body {
+    plot::envelope [file join $::scratch no_wave] 40e-9 1 3
+} -returnCodes error -match glob -result {no waveform*}
+
+test envelope-garbled {a damaged line fails} -body {
+    set path [file join $::scratch wave_garbled]
+    set fh [open $path w]
+    puts $fh "0 0.1 0 0\n4e-9 0.1 4e-9 0\n8e-9 nan? 8e-9 0"
+    close $fh
+    plot::envelope $path 40e-9 1 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test thin-spike {thinning keeps a one-point spike and the order in x} -body {
+    set xs {}
+    set ys {}
+    for {set i 0} {$i < 1000} {incr i} {
+        lappend xs $i
+        lappend ys [expr {$i == 503 ? 10.0 : 0.0}]
+    }
+    lassign [plot::thin $xs $ys 20] x y
+    list [expr {[llength $x] <= 40}] [tcl::mathfunc::max {*}$y] [expr {[lsort -real $x] eq $x}]
+} -result {1 10.0 1}
+
+# ---- chart ----------------------------------------------------------------
+
+set two_series [list [dict create label tt x {0 1 2} y {1 2 3}] \
+                    [dict create label ss_cold x {0 1 2} y {2 3 5}]]
+
+test svg-parts {one polyline per series, limits dashed, fonts named} -body {
+    set path [file join $::scratch parts.svg]
+    plot::svg $path $two_series {{4 "limit"}} {title "t" xlabel "x" ylabel "y"}
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    list [regexp -all {<polyline[^>]*stroke-width="1.6"} $text] \
+        [regexp -all {stroke-dasharray} $text] \
+        [regexp -all {font-family="DejaVu Sans"} $text] \
+        [regexp {>ss_cold<} $text]
+} -result {2 1 1 1}
+
+test svg-empty {no series fails} -body {
+    plot::svg [file join $::scratch empty.svg] {} {} {}
+} -returnCodes error -match glob -result {nothing to plot*}
+
+test svg-unpaired {x and y of unequal length fail} -body {
+    plot::svg [file join $::scratch unpaired.svg] \
+        [list [dict create label tt x {0 1 2} y {1 2}]] {} {}
+} -returnCodes error -match glob -result {*do not pair up}
+
+test png-size {a chart comes out 640 by 400 and small} -body {
+    set png [plot::chart [file join $::scratch chart.png] $two_series {{4 "limit"}} {}]
+    list [exec magick identify -format %wx%h $png] [expr {[file size $png] < 60000}]
+} -result {640x400 1}
+
+test model-curves {a model record gives four curves} -body {
+    set written [plot::model [file join $::scratch model] \
+                     [list tt=[file join $::cases plot_record.csv]]]
+    lmap png $written { file tail $png }
+} -result {model_amplitude.png model_code.png model_idd.png model_frequency.png}
+
+test model-column {a record without the supply current fails} -body {
+    set path [file join $::scratch record.csv]
+    set fh [open $path w]
+    puts $fh "time,amplitude,code,frequency\n0,0.001,0,23999500\n1e-6,0.01,0,23999500"
+    close $fh
+    plot::model [file join $::scratch short] [list tt=$path]
+} -returnCodes error -result {no column idd}
+
+test main-garbled {the frequency plot of a damaged table fails} -body {
+    plot::main [list frequency [file join $::scratch garbled.png] \
+                    tt=[file join $cases plot_garbled.csv]]
+} -returnCodes error -match glob -result {*not a number*}
+
+test main-pairs {a table without its corner fails} -body {
+    plot::main [list rn [file join $::scratch rn.png] [file join $cases plot_record.csv]]
+} -returnCodes error -match glob -result {expected CORNER=FILE*}
+
+file delete -force $scratch
+cleanupTests
