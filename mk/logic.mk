@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# logic.mk  --  loop logic builds, unit test and cell netlist
+# logic.mk  --  loop logic builds, tests and cell netlist
 # ---------------------------------------------------------------------------
 
 LOGIC_DIR   := build/logic
@@ -8,11 +8,11 @@ LOGIC_COSIM := rtl/cisvel_loop_cosim.sv
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 IVERILOG    := iverilog -g2012 -Wall
 
-.PHONY: logic logic-test logic-netlist logic-gate-test
+.PHONY: logic logic-test logic-netlist logic-gate-test logic-reset logic-bench
 
 logic: $(LOGIC_DIR)/cisvel_loop_cosim.vvp
 
-all: logic logic-netlist
+all: logic logic-netlist $(LOGIC_DIR)/sg13g2_stdcell_functional.v
 
 # d_cosim build
 $(LOGIC_DIR)/cisvel_loop_cosim.vvp: $(LOGIC_COSIM) $(LOGIC_RTL)
@@ -50,3 +50,17 @@ $(LOGIC_DIR)/gate_smoke.vvp: $(LOGIC_DIR)/cisvel_loop_cells.v $(LOGIC_DIR)/sg13g
 
 logic-gate-test: $(LOGIC_DIR)/gate_smoke.vvp
 	vvp -n $<
+
+# Reset test on the gate netlist
+# Every flip-flop and latch starts unknown in the kit's models.
+$(LOGIC_DIR)/logic_reset.vvp: tests/logic_reset.sv $(LOGIC_DIR)/cisvel_loop_cells.v \
+                              $(LOGIC_DIR)/sg13g2_stdcell_functional.v $(STDCELL)/verilog/sg13g2_udp.v
+	iverilog -g2012 -s logic_reset -o $@ $^
+
+logic-reset: $(LOGIC_DIR)/logic_reset.vvp
+	vvp -n $< | tee $(LOGIC_DIR)/logic_reset.log
+	@grep -q '^reset_x = 0$$' $(LOGIC_DIR)/logic_reset.log || { echo "unknown outputs after reset"; exit 1; }
+
+# Testbench around the model, with the reset test
+logic-bench: $(LOGIC_DIR)/cisvel_loop_cells.v $(LOGIC_DIR)/sg13g2_stdcell_functional.v
+	tclsh scripts/logic_bench.tcl
