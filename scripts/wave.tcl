@@ -243,3 +243,58 @@ proc wave::window_row {start window edges high low} {
     set period [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
     list [expr {$start + 0.5 * $window}] [expr {1.0 / $period}] [expr {0.5 * ($high - $low)}]
 }
+
+# One row a microsecond from a wrdata file of the long start bench, rows
+# {t xi t clk t rdy t line ...} with the bank lines 0, 4, ..., 40: XI's
+# amplitude, the code that the highest line on implies (at least), and RDY.
+# Writes them to out and returns the time RDY first rose, or "" if never.
+proc wave::start_record {path out vdd} {
+    set lines {0 4 8 12 16 20 24 28 32 36 40}
+    set half [expr {$vdd / 2.0}]
+    set fh [open $path r]
+    set record [open $out w]
+    puts $record "# time_s amplitude_v code_at_least rdy"
+    set start 0.0
+    set high -1e99
+    set low 1e99
+    set code 0
+    set rdy 0
+    set rdy_at ""
+    set line_number 0
+    while {[gets $fh line] >= 0} {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 28} {
+            close $fh
+            close $record
+            error "$path line $line_number: expected 28 columns"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                close $fh
+                close $record
+                error "$path line $line_number: not a number"
+            }
+        }
+        set t [lindex $fields 0]
+        if {$t > $start + 1e-6} {
+            puts $record [format "%.4e %.5f %d %d" [expr {$start + 0.5e-6}] [expr {0.5 * ($high - $low)}] $code $rdy]
+            set start [expr {$start + 1e-6}]
+            set high -1e99
+            set low 1e99
+        }
+        set xi [lindex $fields 1]
+        if {$xi > $high} { set high $xi }
+        if {$xi < $low} { set low $xi }
+        set code 0
+        foreach index $lines position {7 9 11 13 15 17 19 21 23 25 27} {
+            if {[lindex $fields $position] > $half} { set code [expr {$index + 1}] }
+        }
+        set rdy [expr {[lindex $fields 5] > $half}]
+        if {$rdy && $rdy_at eq ""} { set rdy_at $t }
+    }
+    close $fh
+    close $record
+    if {$start == 0.0} { error "$path holds less than a microsecond" }
+    return $rdy_at
+}

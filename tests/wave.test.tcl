@@ -252,4 +252,49 @@ test windows-short {a run shorter than one window fails} -body {
     wave::windows [window_file {{40e-9 0.5e-6}} 0.3] 1e-6 0.6
 } -returnCodes error -match glob -result {*less than one window*}
 
+
+# ---- long start record ----------------------------------------------------
+
+# rows of the long start bench: XI a 25 MHz sine of amplitude a, line 0 on
+# from 1.2 us, line 4 from 2.2 us, RDY from rdy_at, 3.2 us in all
+proc start_file {a rdy_at} {
+    set path [tcltest::makeFile {} start_wave.txt]
+    set fh [open $path w]
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 0.4e-9}]
+        set xi [expr {0.4 + $a * sin(2 * 3.14159265358979 * 25e6 * $t)}]
+        set rdy [expr {$t >= $rdy_at ? 1.2 : 0.0}]
+        set row [list $t $xi $t 0.0 $t $rdy]
+        foreach on {1.2e-6 2.2e-6 1 1 1 1 1 1 1 1 1} {
+            lappend row $t [expr {$t >= $on ? 1.2 : 0.0}]
+        }
+        puts $fh [join $row " "]
+    }
+    close $fh
+    return $path
+}
+
+test start-record {amplitude, code and RDY a microsecond, RDY time} -body {
+    set out [tcltest::makeFile {} start_record.txt]
+    set rdy [wave::start_record [start_file 0.25 2.5e-6] $out 1.2]
+    set fh [open $out r]
+    set rows [lrange [split [string trim [read $fh]] \n] 1 end]
+    close $fh
+    list [format %.2f [expr {1e6 * $rdy}]] [lmap row $rows {lrange $row 1 3}]
+} -result {2.50 {{0.25000 0 0} {0.25000 1 0} {0.25000 5 1}}}
+
+test start-record-late {RDY later than the run reads empty} -body {
+    wave::start_record [start_file 0.1 5e-6] [tcltest::makeFile {} start_record.txt] 1.2
+} -result {}
+
+test start-record-garbled {a garbled number fails} -body {
+    wave::start_record [file join [file dirname [info script]] cases start_garbled.txt] \
+        [tcltest::makeFile {} start_record.txt] 1.2
+} -returnCodes error -match glob -result {*not a number*}
+
+test start-record-columns {rows of the wrong width fail} -body {
+    wave::start_record [file join [file dirname [info script]] cases settle_garbled.txt] \
+        [tcltest::makeFile {} start_record.txt] 1.2
+} -returnCodes error -match glob -result {*expected 28 columns*}
+
 cleanupTests
