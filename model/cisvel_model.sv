@@ -390,9 +390,11 @@ endmodule
 
 module cisvel_model;
 
-  localparam real SAMPLE   = 0.1e-6;
-  localparam real WINDOW   = 20e-6;
-  localparam real SETTLED  = 10.0;
+  // sample interval (s), start-up band, and the growth rate (1/s) below
+  // which the envelope counts as settled
+  localparam real SAMPLE  = 0.1e-6;
+  localparam real BAND    = 20e-6;
+  localparam real SETTLED = 10.0;
 
   logic        en;
   logic        clk;
@@ -410,7 +412,7 @@ module cisvel_model;
 
   // ---- run ----------------------------------------------------------------
 
-  real     limit = 5000e-6;
+  real     limit;
   real     enable_time = 1e-6;
   real     record_interval = 0.5e-6;
   string   record_path;
@@ -484,12 +486,12 @@ module cisvel_model;
     end
     if (record_file != 0) $fclose(record_file);
 
-    // start-up: EN to the last sample outside the window around the final frequency
+    // start-up: EN to the last sample outside the band around the final frequency
     final_frequency = frequencies[$];
     last_outside = 0;
     foreach (times[i])
-      if (!clocked[i] || (frequencies[i] - final_frequency) > WINDOW * final_frequency
-          || (final_frequency - frequencies[i]) > WINDOW * final_frequency)
+      if (!clocked[i] || (frequencies[i] - final_frequency) > BAND * final_frequency
+          || (final_frequency - frequencies[i]) > BAND * final_frequency)
         last_outside = i;
     startup = times[last_outside] - enable_time;
     energy = oscillator.vdd * charges[last_outside];
