@@ -47,9 +47,9 @@ proc bench::prepare {} {
     return $dir
 }
 
-# Write and run one deck: the sign-off's header and cells, the body, then
-# the parameters given. Returns the log; an ngspice error fails the bench.
-proc bench::run {name params body} {
+# Write one deck: the sign-off's header and cells, the body, then the
+# parameters given. Returns the deck's path.
+proc bench::deck {name params body} {
     set dir [bench::env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set fh [open $deck w]
@@ -70,22 +70,70 @@ proc bench::run {name params body} {
     }
     puts $fh ".end"
     close $fh
+    return $deck
+}
 
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $name.sp >& $log} message]
-    cd $here
+# The log of a finished run; an ngspice error fails the bench.
+proc bench::log {name} {
+    set log [file join [bench::env SIGNOFF_DIR] $name.log]
+    if {![file readable $log]} { error "ngspice left no log for $name" }
     set fh [open $log r]
     set text [read $fh]
     close $fh
-    if {$failed} { error "ngspice failed on $name: $message" }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|fatal|failed|timestep too small|mismatched xspice} $line]} {
             error "ngspice on $name: $line"
         }
     }
     return $text
+}
+
+# Write and run one deck. Returns the log.
+proc bench::run {name params body} {
+    bench::deck $name $params $body
+    set here [pwd]
+    cd [bench::env SIGNOFF_DIR]
+    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    if {$failed} { error "ngspice failed on $name: $message" }
+    bench::log $name
+}
+
+# Write and run decks {name params body ...}, two at a time. Returns the
+# logs in the order given.
+proc bench::run_parallel {jobs {width 2}} {
+    variable running
+    variable failures
+    set dir [bench::env SIGNOFF_DIR]
+    set names {}
+    foreach {name params body} $jobs {
+        bench::deck $name $params $body
+        lappend names $name
+    }
+    set failures {}
+    for {set first 0} {$first < [llength $names]} {incr first $width} {
+        set running 0
+        set here [pwd]
+        cd $dir
+        foreach name [lrange $names $first [expr {$first + $width - 1}]] {
+            set log [open $name.log w]
+            set pipe [open "|ngspice -b $name.sp 2>@1" r]
+            fcopy $pipe $log -command [list bench::finished $name $pipe $log]
+            incr running
+        }
+        cd $here
+        while {$running > 0} { vwait ::bench::running }
+    }
+    if {[llength $failures] > 0} { error "ngspice failed on [join $failures {; }]" }
+    lmap name $names { bench::log $name }
+}
+
+proc bench::finished {name pipe log bytes {message ""}} {
+    variable running
+    variable failures
+    close $log
+    if {[catch {close $pipe} exit] || $message ne ""} { lappend failures "$name: $message$exit" }
+    incr running -1
 }
 
 # The XI gain |V(XI)/Im| at the arm's resonance for the minimum and nominal

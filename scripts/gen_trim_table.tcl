@@ -49,7 +49,9 @@ if {[lindex $argv 0] eq "finish"} {
     set bank [expr {[string match "*cisvel_bank*" $netlist] ? "schematic" : "extracted from its layout"}]
     puts $fh "# Netlist: cisvel_bank $bank (signoff: $netlist)."
     puts $fh "# Corner tt, no mismatch, DETEN low."
-    puts $fh "# Each frequency is taken at the core gm that makes -Re(Z) equal Rm."
+    puts $fh "# Each frequency is the AC rule's, at the core gm that makes -Re(Z) equal Rm,"
+    puts $fh "# with the load moved by the large-signal load of drive runs at the codes"
+    puts $fh "# large_code_N (large_f_N), on straight lines in code between them."
     puts -nonewline $fh $body
     close $fh
     exit 0
@@ -66,17 +68,41 @@ set coefficients [settled::run_codes trimtable 0 63]
 set fs [expr {1.0 / (2 * $settled::pi * sqrt($settled::lm * $settled::cm))}]
 set target 24e6
 
+# AC rule of every code
+for {set code 0} {$code < 64} {incr code} {
+    dict set ac $code [lindex [settled::solve [dict get $coefficients $code]] 0]
+}
+
+# large-signal load at the anchors
+set drives [dict create]
+foreach code $settled::anchors { dict set drives $code [dict get $ac $code] }
+set loads [settled::drive_loads trimdrive $drives]
+set line {}
+foreach code $settled::anchors {
+    lassign [dict get $loads $code] amplitude load added
+    puts [format "drive_ma_%d = %.4f" $code [expr {1e3 * $amplitude}]]
+    puts [format "added_pf_%d = %.4f" $code [expr {1e12 * $added}]]
+    lappend line $code $added
+}
+
+# table rows
 set fh [open [file join $dir cisvel_trim_table.csv] w]
-puts $fh [format "fs_hz      = %.3f" $fs]
-puts $fh [format "cm_f       = %g" $settled::cm]
-puts $fh [format "c_board_f  = %g" [board_load]]
-puts $fh [format "target_hz  = %.0f" $target]
-puts $fh [format "nom_code   = %d" $nom]
+puts $fh [format "%-15s = %.3f" fs_hz $fs]
+puts $fh [format "%-15s = %g" cm_f $settled::cm]
+puts $fh [format "%-15s = %g" c_board_f [board_load]]
+puts $fh [format "%-15s = %.0f" target_hz $target]
+puts $fh [format "%-15s = %d" nom_code $nom]
+set n 0
+foreach {code added} $line {
+    incr n
+    puts $fh [format "%-15s = %d" large_code_$n $code]
+    puts $fh [format "%-15s = %.4e" large_f_$n $added]
+}
 puts $fh "code,f_hz,ppm"
 set previous ""
 set step_max 0.0
 for {set code 0} {$code < 64} {incr code} {
-    set f [lindex [settled::solve [dict get $coefficients $code]] 0]
+    set f [settled::large_frequency [dict get $ac $code] [settled::added_load $line $code]]
     set ppm [expr {($f / $target - 1.0) * 1e6}]
     puts $fh [format "%d,%.3f,%.3f" $code $f $ppm]
     if {$previous ne ""} { set step_max [expr {max($step_max, $previous - $ppm)}] }

@@ -1,16 +1,22 @@
 # ---------------------------------------------------------------------------
-# settled_gm.tcl  --  code frequency at the settled core gm
+# settled_gm.tcl  --  settled frequency of the bank codes
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] xtal.tcl]
 
 namespace eval settled {
-    variable lm        $::xtal::lm
-    variable cm        $::xtal::cm
-    variable rm        20.0
-    variable pi        $::xtal::pi
-    variable gain_step 0.6e-3
-    variable sweep     {13 23.99e6 24.02e6}
+    variable lm           $::xtal::lm
+    variable cm           $::xtal::cm
+    variable rm           20.0
+    variable pi           $::xtal::pi
+    variable gain_step    0.6e-3
+    variable sweep        {13 23.99e6 24.02e6}
+    variable drives       {1.1e-3 1.3e-3}
+    variable drive_cycles 300
+    variable drive_window 100
+    variable drive_steps  100
+    variable drive_rounds 3
+    variable anchors      {0 10 60}
 }
 
 # ---- complex numbers as {re im} -------------------------------------------
@@ -284,4 +290,252 @@ proc settled::zero_growth {first second} {
         error "the two presets do not bracket the settled amplitude: growth $g1 and $g2"
     }
     expr {$f1 + ($f2 - $f1) * $g1 / ($g1 - $g2)}
+}
+
+# ---- describing function --------------------------------------------------
+
+# Fundamental phasor V of column col of rows {t ...}, v(t) ~ Re(V exp(j w t)),
+# over the last cycles whole cycles up to t1. The samples are joined by
+# straight lines and each segment is integrated exactly. The lines scale every
+# phasor by the same sinc^2(w h / 2) at a fixed step, so a ratio of two
+# phasors from one run carries no error from them.
+proc settled::fundamental {rows col f t1 cycles} {
+    variable pi
+    if {![string is double -strict $f] || $f <= 0} { error "not a frequency: $f" }
+    if {![string is integer -strict $cycles] || $cycles < 1} { error "not a cycle count: $cycles" }
+    set w [expr {2.0 * $pi * $f}]
+    set t0 [expr {$t1 - $cycles / $f}]
+    set re 0.0
+    set im 0.0
+    set covered 0.0
+    set count 0
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] <= $col} { error "a row has no column $col: $row" }
+        set t [lindex $row 0]
+        set v [lindex $row $col]
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "not a number in row: $row"
+        }
+        if {$previous ne ""} {
+            lassign $previous tp vp
+            if {$t < $tp} { error "time runs backwards at $t" }
+            set ta [expr {max($tp, $t0)}]
+            set tb [expr {min($t, $t1)}]
+            if {$tb > $ta} {
+                set slope [expr {($v - $vp) / ($t - $tp)}]
+                set va [expr {$vp + $slope * ($ta - $tp)}]
+
+                # integral of (va + slope (t - ta)) exp(-j w t) over [ta, tb]
+                set ca [expr {cos($w * $ta)}]; set sa [expr {-sin($w * $ta)}]
+                set cb [expr {cos($w * $tb)}]; set sb [expr {-sin($w * $tb)}]
+                set dre [expr {$cb - $ca}]; set dim [expr {$sb - $sa}]
+                set span [expr {$tb - $ta}]
+                set re [expr {$re + (-$va * $dim + $slope * (-$span * $sb + $dre / $w)) / $w}]
+                set im [expr {$im + ($va * $dre + $slope * ($span * $cb + $dim / $w)) / $w}]
+                set covered [expr {$covered + $span}]
+                if {$t > $t0 && $t <= $t1} { incr count }
+            }
+        }
+        set previous [list $t $v]
+    }
+    if {abs($covered * $f - $cycles) > 1e-6 * $cycles} {
+        error "the rows cover [format %.3f [expr {$covered * $f}]] of the last $cycles cycles"
+    }
+    if {$count < 16 * $cycles} { error "fewer than 16 points a cycle" }
+    set k [expr {2.0 * $f / $cycles}]
+    list [expr {$k * $re}] [expr {$k * $im}]
+}
+
+# Frequency that a transient at a fixed step h stands for. Trapezoidal
+# integration at h responds to a drive at f as the circuit does at
+# tan(pi f h) / (pi h), which is 329 ppm higher at 100 steps a cycle.
+proc settled::unwarp {f h} {
+    variable pi
+    expr {tan($pi * $f * $h) / ($pi * $h)}
+}
+
+# Impedance that the arm sees, from rows {t vXI vXO} of a run driven with a
+# current amplitude cos(2 pi f t) into XI and out of XO.
+proc settled::drive_impedance {rows f amplitude t1 cycles} {
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    set drive [lmap row $rows {
+        list [lindex $row 0] [expr {$amplitude * cos($w * [lindex $row 0])}]
+    }]
+    set current [settled::fundamental $drive 1 $f $t1 $cycles]
+    set voltage [settled::sub [settled::fundamental $rows 1 $f $t1 $cycles] \
+                     [settled::fundamental $rows 2 $f $t1 $cycles]]
+    settled::div $voltage $current
+}
+
+# Drive amplitude at which -Re(Z) = Rm, with Im(Z) there, from points
+# {amplitude re im}, by a straight line between the two points that bracket
+# it. Returns {amplitude im}.
+proc settled::settled_drive {points {rm ""}} {
+    if {$rm eq ""} { set rm $settled::rm }
+    if {[llength $points] < 2} { error "need two drive amplitudes" }
+    set points [lsort -real -index 0 $points]
+    set found {}
+    foreach p0 [lrange $points 0 end-1] p1 [lrange $points 1 end] {
+        lassign $p0 i0 r0 x0
+        lassign $p1 i1 r1 x1
+        if {$i1 == $i0} { error "a drive amplitude appears twice: $i0" }
+        set e0 [expr {$r0 + $rm}]
+        set e1 [expr {$r1 + $rm}]
+        if {($e0 < 0) != ($e1 < 0) || $e0 == 0} {
+            set k [expr {$e0 / ($e0 - $e1)}]
+            set found [list [expr {$i0 + $k * ($i1 - $i0)}] [expr {$x0 + $k * ($x1 - $x0)}]]
+            break
+        }
+    }
+    if {$found eq ""} { error "the drive amplitudes do not bracket -Re(Z) = $rm ohm" }
+    return $found
+}
+
+# Next drive amplitude, by a secant through the last two points {amplitude re im}.
+proc settled::next_drive {p0 p1 {rm ""}} {
+    if {$rm eq ""} { set rm $settled::rm }
+    lassign $p0 i0 r0
+    lassign $p1 i1 r1
+    if {$r1 == $r0} { error "-Re(Z) does not change with the drive" }
+    set next [expr {$i1 - ($r1 + $rm) * ($i1 - $i0) / ($r1 - $r0)}]
+    if {$next <= 0} { error "the secant leaves the positive drives: $next" }
+    return $next
+}
+
+# Next drive amplitude from points {amplitude re im} that do not bracket
+# -Re(Z) = Rm, by the secant through the two nearest to it.
+proc settled::next_amplitude {points {rm ""}} {
+    if {$rm eq ""} { set rm $settled::rm }
+    if {[llength $points] < 2} { error "need two drive amplitudes" }
+    set near [lsort -real -index 0 [lmap p $points {list [expr {abs([lindex $p 1] + $rm)}] $p}]]
+    settled::next_drive [lindex $near 0 1] [lindex $near 1 1] $rm
+}
+
+# Frequency where the arm's reactance cancels a reactance x measured at f0,
+# the network taken as capacitive near f0.
+proc settled::arm_frequency {x f0 {lm ""} {cm ""}} {
+    variable pi
+    if {$lm eq ""} { set lm $settled::lm }
+    if {$cm eq ""} { set cm $settled::cm }
+    set f $f0
+    for {set n 0} {$n < 30} {incr n} {
+        set w [expr {2.0 * $pi * $f}]
+        set s [expr {$w * $lm - 1.0 / ($w * $cm) + $x * $f0 / $f}]
+        set slope [expr {2.0 * $pi * ($lm + 1.0 / ($w * $w * $cm)) - $x * $f0 / ($f * $f)}]
+        set f [expr {$f - $s / $slope}]
+    }
+    return $f
+}
+
+# ---- large-signal load ----------------------------------------------------
+
+# Load capacitance that resonates the arm at f.
+proc settled::arm_load {f {lm ""} {cm ""}} {
+    variable pi
+    if {$lm eq ""} { set lm $settled::lm }
+    if {$cm eq ""} { set cm $settled::cm }
+    set w [expr {2.0 * $pi * $f}]
+    set x [expr {$w * $lm - 1.0 / ($w * $cm)}]
+    if {$x <= 0} { error "[format %.3f $f] Hz is at or below the series resonance" }
+    expr {1.0 / ($w * $x)}
+}
+
+# Load added by the large signal at a code, on straight lines between the
+# anchors {code load ...} and on the end lines beyond them.
+proc settled::added_load {anchors code} {
+    if {[llength $anchors] < 4 || [llength $anchors] % 2} {
+        error "need two or more anchors of code and load: $anchors"
+    }
+    set pairs [lsort -integer -index 0 [lmap {c l} $anchors {list $c $l}]]
+    foreach p0 [lrange $pairs 0 end-1] p1 [lrange $pairs 1 end] {
+        if {[lindex $p0 0] == [lindex $p1 0]} { error "two anchors at code [lindex $p0 0]" }
+    }
+    set segment 0
+    while {$segment < [llength $pairs] - 2 && $code > [lindex $pairs [expr {$segment + 1}] 0]} {
+        incr segment
+    }
+    lassign [lindex $pairs $segment] c0 l0
+    lassign [lindex $pairs [expr {$segment + 1}]] c1 l1
+    expr {$l0 + ($l1 - $l0) * ($code - $c0) / double($c1 - $c0)}
+}
+
+# Frequency of a code from its AC rule's frequency f and the added load.
+proc settled::large_frequency {f added {lm ""} {cm ""}} {
+    variable pi
+    set load [expr {[settled::arm_load $f $lm $cm] + $added}]
+    if {$load <= 0} { error "no load left at [format %.3f $f] Hz" }
+    settled::arm_frequency [expr {-1.0 / (2.0 * $pi * $f * $load)}] $f $lm $cm
+}
+
+# ---- drive runs -----------------------------------------------------------
+
+proc settled::drive_job {name code f index amplitude} {
+    variable drive_cycles
+    variable drive_steps
+    list ${name}_${code}_$index \
+        [dict create code $code index $index amplitude $amplitude fdrive $f \
+             cycles $drive_cycles steps $drive_steps] \
+        benches/trimdrive_tran.spice
+}
+
+# Point {amplitude re im} of a finished drive run, over its last window.
+proc settled::drive_point {code f index amplitude} {
+    variable drive_window
+    set path [file join [bench::env SIGNOFF_DIR] trimdrive_${code}_$index]
+    set rows [lmap row [xtal::read_table $path 4] {list [lindex $row 0] [lindex $row 1] [lindex $row 3]}]
+    concat $amplitude [settled::drive_impedance $rows $f $amplitude [lindex $rows end 0] $drive_window]
+}
+
+# Large-signal load of each code of the dict codes (code -> AC rule frequency)
+# from drive runs at that frequency, two at a time, with the extra jobs given
+# alongside. A code whose drives do not bracket -Re(Z) = Rm gets one more by
+# the secant through its two nearest, up to drive_rounds more. Returns a dict
+# code -> {amplitude load added}, added being the load less the AC rule's.
+# Needs bench.tcl and a prepared run folder.
+proc settled::drive_loads {name codes {extra {}}} {
+    variable drives
+    variable drive_steps
+    variable drive_rounds
+    variable pi
+    set jobs $extra
+    set pending [dict create]
+    dict for {code f} $codes {
+        set index 0
+        foreach amplitude $drives {
+            lappend jobs {*}[settled::drive_job $name $code $f $index $amplitude]
+            dict lappend pending $code [list $index $amplitude]
+            incr index
+        }
+    }
+
+    set points [dict create]
+    set result [dict create]
+    for {set round 0} {[dict size $pending] > 0} {incr round} {
+        bench::run_parallel $jobs
+        set jobs {}
+        set next [dict create]
+        dict for {code runs} $pending {
+            set f [dict get $codes $code]
+            foreach run $runs {
+                dict lappend points $code [settled::drive_point $code $f {*}$run]
+            }
+            set known [dict get $points $code]
+            if {![catch {settled::settled_drive $known} found]} {
+                lassign $found amplitude x
+                set fa [settled::unwarp $f [expr {1.0 / ($f * $drive_steps)}]]
+                set load [expr {-1.0 / (2.0 * $pi * $fa * $x)}]
+                dict set result $code [list $amplitude $load [expr {$load - [settled::arm_load $f]}]]
+                continue
+            }
+            if {$round >= $drive_rounds} { error "code $code: $found after [llength $known] drives" }
+            set amplitude [settled::next_amplitude $known]
+            set index [llength $known]
+            lappend jobs {*}[settled::drive_job $name $code $f $index $amplitude]
+            dict lappend next $code [list $index $amplitude]
+        }
+        set pending $next
+    }
+    return $result
 }

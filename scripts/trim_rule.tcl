@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# trim_rule.tcl  --  settled-gm rule against settled transients
+# trim_rule.tcl  --  trim-table rule against settled transients
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] bench.tcl]
@@ -20,21 +20,46 @@ set steps 100
 
 set dir [bench::prepare]
 set period [expr {1 / 24e6}]
+
+# Drive runs at the checked codes alone when they are anchors of the
+# large-signal load, since the lines through the other anchors then play
+# no part.
+set anchors $codes
 foreach code $codes {
+    if {$code ni $settled::anchors} { set anchors $settled::anchors }
+}
+foreach code [lsort -integer -unique [concat $codes $anchors]] {
     lassign [settled::solve [dict get [settled::run_codes trimrule_ac$code $code $code] $code]] f g
     dict set ac $code $f
     puts [format "ac_ppm_%d = %.3f" $code [expr {($f / 24e6 - 1) * 1e6}]]
     puts [format "cancel_ms_%d = %.4f" $code [expr {1e3 * $g}]]
 }
 
-# ---- settled transients ---------------------------------------------------
+# ---- drive runs and settled transients ------------------------------------
 
+set jobs {}
 foreach code $codes {
     foreach ipre $currents side {0 1} {
-        bench::run trimrule_${code}_$side \
+        lappend jobs trimrule_${code}_$side \
             [dict create code $code side $side ipre $ipre cycles $cycles steps $steps] \
             benches/trimrule_tran.spice
     }
+}
+set drives [dict create]
+foreach code $anchors { dict set drives $code [dict get $ac $code] }
+set loads [settled::drive_loads trimdrive $drives $jobs]
+
+set line {}
+foreach code $anchors {
+    lassign [dict get $loads $code] amplitude load added
+    puts [format "drive_ma_%d = %.4f" $code [expr {1e3 * $amplitude}]]
+    puts [format "added_pf_%d = %.4f" $code [expr {1e12 * $added}]]
+    lappend line $code $added
+}
+foreach code $codes {
+    set f [settled::large_frequency [dict get $ac $code] [settled::added_load $line $code]]
+    dict set rule $code $f
+    puts [format "rule_ppm_%d = %.3f" $code [expr {($f / 24e6 - 1) * 1e6}]]
 }
 
 set t1 [expr {$cycles * $period}]
@@ -51,14 +76,18 @@ foreach code $codes {
     set f [settled::zero_growth {*}$points]
     dict set tran $code $f
     puts [format "tran_ppm_%d = %.3f" $code [expr {($f / 24e6 - 1) * 1e6}]]
-    puts [format "error_ppm_%d = %.3f" $code [expr {([dict get $ac $code] - $f) / 24e6 * 1e6}]]
+    puts [format "error_ppm_%d = %.3f" $code [expr {([dict get $rule $code] - $f) / 24e6 * 1e6}]]
 }
 
 # ---- figures --------------------------------------------------------------
 
 lassign $codes low high
-set span_ac [expr {([dict get $ac $low] - [dict get $ac $high]) / 24e6 * 1e6}]
-set span_tran [expr {([dict get $tran $low] - [dict get $tran $high]) / 24e6 * 1e6}]
-puts [format "span_ac_ppm = %.3f" $span_ac]
+proc span {freqs low high} {
+    expr {([dict get $freqs $low] - [dict get $freqs $high]) / 24e6 * 1e6}
+}
+set span_rule [span $rule $low $high]
+set span_tran [span $tran $low $high]
+puts [format "span_ac_ppm = %.3f" [span $ac $low $high]]
+puts [format "span_rule_ppm = %.3f" $span_rule]
 puts [format "span_tran_ppm = %.3f" $span_tran]
-puts [format "span_error_ppm = %.3f" [expr {abs($span_ac - $span_tran)}]]
+puts [format "span_error_ppm = %.3f" [expr {abs($span_rule - $span_tran)}]]

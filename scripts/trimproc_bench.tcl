@@ -9,8 +9,14 @@ source [file join [file dirname [info script]] .. trim cisvel_trim.tcl]
 
 set table [trim::read_table [file join $bench::root trim cisvel_trim_table.csv]]
 set nom [dict get $table nom_code]
+
 if {$nom != [bench::nom]} { error "the table's nominal code $nom is not the benches' [bench::nom]" }
 set target [dict get $table target_hz]
+
+# The large-signal load that the table adds to the AC rule, at tt, is added
+# to this sample's AC rule as well, because drive runs at every sample
+# would take several minutes each.
+set anchors [trim::large_anchors $table]
 
 # A sample draws its crystal from its seed; a corner has no seed and takes
 # both ends of the tolerance and the middle.
@@ -33,7 +39,8 @@ foreach offset $offsets {
     set lm [settled::lm_offset $offset]
     set freqs {}
     for {set code 0} {$code < 64} {incr code} {
-        lappend freqs [lindex [settled::solve [dict get $coefficients $code] $lm] 0]
+        set f [lindex [settled::solve [dict get $coefficients $code] $lm] 0]
+        lappend freqs [settled::large_frequency $f [settled::added_load $anchors $code] $lm]
     }
 
     set measured [lindex $freqs $nom]

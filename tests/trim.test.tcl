@@ -269,6 +269,19 @@ test table-ppm {a ppm column that disagrees with the frequency fails} -body {
     trim::read_table [file join $cases trim_table_ppm.csv]
 } -returnCodes error -match glob -result {*does not match*}
 
+test table-large {the large-signal anchors are read in order} -body {
+    set table [trim::read_table [file join $cases trim_table_large.csv]]
+    list [trim::large_anchors $table] [expr {[dict get $table freqs] eq [dict get $wide freqs]}]
+} -result {{0 6.9e-13 10 6.6e-13 60 1.5e-13} 1}
+
+test table-partial {an anchor without its load fails} -body {
+    trim::read_table [file join $cases trim_table_partial.csv]
+} -returnCodes error -match glob -result {*come as a pair}
+
+test table-no-anchors {a table without anchors has no large-signal load} -body {
+    trim::large_anchors $wide
+} -returnCodes error -match glob -result {*fewer than two*}
+
 test table-missing {a missing table fails} -body {
     trim::read_table [file join $cases no_such_table.csv]
 } -returnCodes error -match glob -result {no trim table*}

@@ -12,7 +12,9 @@ namespace eval trim {
 # ---- table ----------------------------------------------------------------
 
 # Reads the committed table. Returns a dict of the header keys and freqs,
-# the settled frequency of codes 0, 1, ... in order. Anything else fails.
+# the settled frequency of codes 0, 1, ... in order. The anchors of the
+# large-signal load (large_code_N, large_f_N) may be left out, but each
+# comes as a pair. Anything else fails.
 proc trim::read_table {path} {
     variable keys
     if {![file readable $path]} { error "no trim table $path" }
@@ -29,7 +31,9 @@ proc trim::read_table {path} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value]} {
-            if {$key ni $keys} { error "$path:$number: unknown key $key" }
+            if {$key ni $keys && ![regexp {^large_(code|f)_[1-9]$} $key]} {
+                error "$path:$number: unknown key $key"
+            }
             if {![string is double -strict $value]} { error "$path:$number: not a number: $value" }
             dict set table $key $value
             continue
@@ -52,6 +56,11 @@ proc trim::read_table {path} {
 
     foreach key $keys {
         if {![dict exists $table $key]} { error "$path: no $key" }
+    }
+    for {set n 1} {$n <= 9} {incr n} {
+        if {[dict exists $table large_code_$n] != [dict exists $table large_f_$n]} {
+            error "$path: large_code_$n and large_f_$n come as a pair"
+        }
     }
     if {[llength $freqs] != 64} { error "$path: [llength $freqs] codes, not 64" }
     set nom [dict get $table nom_code]
@@ -76,6 +85,16 @@ proc trim::read_table {path} {
     }
     dict set table freqs $freqs
     return $table
+}
+
+# Anchors {code load ...} of the large-signal load, in the table's order.
+proc trim::large_anchors {table} {
+    set anchors {}
+    for {set n 1} {[dict exists $table large_code_$n]} {incr n} {
+        lappend anchors [dict get $table large_code_$n] [dict get $table large_f_$n]
+    }
+    if {[llength $anchors] < 4} { error "the trim table has fewer than two large-signal anchors" }
+    return $anchors
 }
 
 # ---- pulling --------------------------------------------------------------

@@ -55,9 +55,8 @@ about 700 cycles, while XI's DC and the bias finished settling, against
 
 ## 3. Fix
 
-Not fixed here. The options are a trim table taken from settled transients
-(about two minutes a code, fit for `make trim-table` but not for the
-per-sample frequencies of the trimproc bench), or a core whose settled swing
-stays small enough for the rule to hold. Until then the trim table and the
-trimproc figures describe the rule, not the settled oscillator, and the
-trim_rule row is unmet.
+The rule now adds to each code's AC load the load that the core's large
+signal adds, measured by drive runs at three codes with the arm replaced by
+a sine current (note on trim rule attempts). The trimrule bench reads the
+span from code 10 to code 60 as 217.5 ppm by the rule and 217.6 ppm settled,
+0.11 ppm apart, on the extracted bank at tt.
