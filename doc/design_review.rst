@@ -137,8 +137,8 @@ rows of the project's own configuration where a part exists.
 The landed netlists, benches, logic and sign-off report were read once more,
 with the plans for the layout and model steps, and cases were worked by hand.
 The table below lists each finding with its fix and the row or run that now
-covers it. L1 and L4 belong to the start-up model and the loop logic, which
-are built in a later step.
+covers it. L9 came from a long whole-macro transistor run made for the review,
+not from reading.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +152,8 @@ are built in a later step.
    * - L1
      - A model bench with a transient per code at the trip amplitude takes over 40 minutes a corner
      - serious (CI)
-     - model work: the core's compression from one sine-driven core run per corner, folded into the per-code AC network
-     - model bench, not built yet (listed)
+     - the core's compression comes from one sine-driven run of the core per corner, folded into the per-code AC network, with transients of the analog top at code 0 and the nominal code as checks; the model bench takes about 3 minutes a corner
+     - rows startup, energy and model_fold; the model bench's run time in the README
    * - L2
      - EN low after RDY opens 41 units at once at a random phase while the crystal rings, and the plates were estimated to swing to -0.53 to -1.05 V
      - serious
@@ -167,8 +167,8 @@ are built in a later step.
    * - L4
      - Cutting the logic's supply in sleep loses its reset
      - serious (if chosen)
-     - logic work: leakage to be cut by cell choice, or a switched rail with its own power-good reset and isolation
-     - sleep_logic stays listed
+     - not chosen: the rail is not switched. Cell choice cannot reach 1 uA either, because the logic alone leaks 2.28 uA at ff_hot (doc/notes, sleep current note). A switched rail with its own power-good reset and isolation of T is the remaining route
+     - sleep_logic stays listed with its figures; the logic bench starts one case from random register states
    * - L5
      - loop.cycles counted clock edges, not oscillator cycles
      - minor
@@ -189,3 +189,8 @@ are built in a later step.
      - serious
      - the release balances a long PMOS at half a junction voltage against a long NMOS at 0.28 VDD, so it rests on the difference of the two thresholds, and hysteresis drops the tap to 0.25 VDD once released: release at 0.880 to 0.908 V and reset at 0.723 to 0.787 V over the four corners, 0.275 uA at ff_hot
      - rows por_trip, por_hold and por_static at every corner; the crossing runs in doc/notes
+   * - L9
+     - The start bench stops at RDY, but start-up ends when the clock stays within 20 ppm of the settled frequency, and at the nominal code the envelope still grows slowly after RDY while the clock drifts
+     - serious
+     - the model carries the frequency against amplitude at the nominal code (the fold, corrected to a settled transient of the analog top, and the squarer's delay against amplitude) and measures start-up to the settled frequency; the worst corner keeps 21.5% margin to 500 us (392.6 us at ss_hot), so no design change was made
+     - row startup at every corner; the settle bench at tt and ss_hot (long runs, doc/notes)

@@ -9,7 +9,26 @@ PLOT_INPUTS  := $(NETLISTS) build/extracted/cisvel_bank_reduced.spice \
 PLOT_PNGS    := doc/plots/cisvel_frequency.png doc/plots/cisvel_rn.png \
                 doc/plots/cisvel_start_tt.png
 
-.PHONY: plots plots-model
+# Trim tables and start wave of the curves. The defaults are the bench runs
+# below, and plots-signoff points them into the sign-off's run folders.
+TRIM_TABLE   ?= $(PLOT_DIR)/trim_%.csv
+START_WAVE   ?= $(PLOT_DIR)/start_tt.wave
+TRIM_TABLES   = $(foreach corner,$(PLOT_CORNERS),$(subst %,$(corner),$(TRIM_TABLE)))
+TRIM_PAIRS    = $(foreach corner,$(PLOT_CORNERS),$(corner)=$(subst %,$(corner),$(TRIM_TABLE)))
+
+# sign-off run folders
+SIGNOFF_SPEC  ?= build/signoff/cisvel/spec
+MODEL_RECORDS_RUN := $(PLOT_CORNERS:%=$(SIGNOFF_SPEC)/model/%/model_record.txt)
+MODEL_PAIRS   := $(foreach corner,$(PLOT_CORNERS),$(corner)=$(SIGNOFF_SPEC)/model/$(corner)/model_record.txt)
+SETTLE_CORNERS := tt ss_hot
+MODEL_PNGS    := doc/plots/cisvel_model_start.png doc/plots/cisvel_model_supply.png \
+                 doc/plots/cisvel_model_settle.png
+
+# The startlong run raises EN 100 ns into its record.
+STARTLONG_RECORD ?= build/long/startlong_tt/spec/startlong/tt/startlong_record
+STARTLONG_EN_US  := 0.1
+
+.PHONY: plots plots-model plots-signoff plots-startlong
 
 plots: $(PLOT_PNGS)
 
@@ -32,13 +51,13 @@ $(PLOT_DIR)/start_tt.wave: benches/start.spice benches/macro_fixture.spice scrip
 
 # ---- curves ---------------------------------------------------------------
 
-doc/plots/cisvel_frequency.png: $(PLOT_CORNERS:%=$(PLOT_DIR)/trim_%.csv) scripts/plot.tcl
-	tclsh scripts/plot.tcl frequency $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_DIR)/trim_$(corner).csv)
+doc/plots/cisvel_frequency.png: $(TRIM_TABLES) scripts/plot.tcl
+	tclsh scripts/plot.tcl frequency $@ $(TRIM_PAIRS)
 
-doc/plots/cisvel_rn.png: $(PLOT_CORNERS:%=$(PLOT_DIR)/trim_%.csv) scripts/plot.tcl
-	tclsh scripts/plot.tcl rn $@ $(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_DIR)/trim_$(corner).csv)
+doc/plots/cisvel_rn.png: $(TRIM_TABLES) scripts/plot.tcl
+	tclsh scripts/plot.tcl rn $@ $(TRIM_PAIRS)
 
-doc/plots/cisvel_start_tt.png: $(PLOT_DIR)/start_tt.wave scripts/plot.tcl
+doc/plots/cisvel_start_tt.png: $(START_WAVE) scripts/plot.tcl
 	tclsh scripts/plot.tcl clock $@ $< 1.2
 
 # The model's start-up curves, from one record per corner with the columns
@@ -47,3 +66,28 @@ doc/plots/cisvel_start_tt.png: $(PLOT_DIR)/start_tt.wave scripts/plot.tcl
 plots-model:
 	@test -n "$(MODEL_RECORDS)" || { echo "plots-model: give MODEL_RECORDS=\"CORNER=FILE ...\""; exit 1; }
 	tclsh scripts/plot.tcl model doc/plots/cisvel_model $(MODEL_RECORDS)
+
+# ---- curves of the sign-off run --------------------------------------------
+
+# These read the run folders of a finished sign-off and simulate nothing.
+plots-signoff: $(MODEL_PNGS)
+	$(MAKE) doc/plots/cisvel_frequency.png doc/plots/cisvel_rn.png doc/plots/cisvel_start_tt.png \
+	    TRIM_TABLE=$(SIGNOFF_SPEC)/trim/%/trim_table.csv START_WAVE=$(SIGNOFF_SPEC)/start/tt/start_wave
+
+doc/plots/cisvel_model_start.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
+	tclsh scripts/plot.tcl start $@ 600 $(MODEL_PAIRS)
+
+doc/plots/cisvel_model_supply.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
+	tclsh scripts/plot.tcl supply $@ 600 $(MODEL_PAIRS)
+
+doc/plots/cisvel_model_settle.png: $(SETTLE_CORNERS:%=$(SIGNOFF_SPEC)/model/%/model_record.txt) \
+                                   $(SETTLE_CORNERS:%=$(SIGNOFF_SPEC)/model/%/command.log) scripts/plot.tcl
+	tclsh scripts/plot.tcl settle $@ 600 $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(SIGNOFF_SPEC)/model/$(corner))
+
+# the transistor start from 5 nA at tt beside the model at tt
+plots-startlong: doc/plots/cisvel_start_compare_tt.png
+
+doc/plots/cisvel_start_compare_tt.png: $(SIGNOFF_SPEC)/model/tt/model_record.txt $(STARTLONG_RECORD) \
+                                       scripts/plot.tcl
+	tclsh scripts/plot.tcl compare $@ 500 $(SIGNOFF_SPEC)/model/tt/model_record.txt $(STARTLONG_RECORD) \
+	    $(STARTLONG_EN_US)

@@ -17,10 +17,11 @@ namespace eval plot {
 
 # A table with a header line of column names, comma or space separated, and
 # '#' comments. Returns a dict of column name to values; anything else fails.
-proc plot::read_table {path} {
+# A table whose header is a comment takes its column names from columns.
+proc plot::read_table {path {columns {}}} {
     if {![file readable $path]} { error "no table $path" }
     set fh [open $path r]
-    set names {}
+    set names $columns
     set rows {}
     while {[gets $fh line] >= 0} {
         set line [string trim $line]
@@ -180,77 +181,80 @@ proc plot::label {value step} {
 
 # ---- chart ----------------------------------------------------------------
 
-# Writes an SVG line plot. series is a list of dicts with label, x and y;
-# limits a list of {value label} drawn as dashed horizontal lines. Options:
-# title, xlabel, ylabel, xrange {lo hi}, yrange {lo hi}.
-# ImageMagick's own SVG renderer starts with a stroke opacity of 0, so every
-# stroked element sets stroke-opacity or it is not drawn.
-proc plot::svg {path series limits options} {
-    variable width
-    variable height
+proc plot::option {options name default} {
+    if {[dict exists $options $name]} { return [dict get $options $name] }
+    return $default
+}
+
+# The y axis of a panel as {min max step log}. A log axis (option ylog) runs
+# over whole decades and its min and max are exponents.
+proc plot::yaxis {ys options} {
+    set range [plot::option $options yrange \
+                   [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]]
+    if {![plot::option $options ylog 0]} { return [list {*}[plot::ticks {*}$range] 0] }
+    lassign $range lo hi
+    if {$lo <= 0} { error "$lo on a log axis" }
+    set low [expr {floor(log10($lo) + 1e-9)}]
+    set high [expr {ceil(log10($hi) - 1e-9)}]
+    if {$high <= $low} { set high [expr {$low + 1.0}] }
+    return [list $low $high 1.0 1]
+}
+
+proc plot::ypixel {value axis top bottom} {
+    lassign $axis y0 y1 ystep log
+    if {$log} { set value [expr {log10($value)}] }
+    plot::map $value $y0 $y1 $bottom $top
+}
+
+# One chart area from top to bottom: grid, frame, y label, limit lines,
+# series and legend. xaxis is {min max step}, and points beyond it are left
+# out. Panel options are ylabel, yrange, ylog, xticks 0 to leave out the x
+# tick labels and legend 0 to leave out the legend.
+proc plot::panel {series limits options xaxis top bottom} {
     variable left
     variable right
-    variable top
-    variable bottom
-    variable font
     variable colours
 
-    if {[llength $series] == 0} { error "nothing to plot in $path" }
-    set title  [expr {[dict exists $options title] ? [dict get $options title] : ""}]
-    set xlabel [expr {[dict exists $options xlabel] ? [dict get $options xlabel] : ""}]
-    set ylabel [expr {[dict exists $options ylabel] ? [dict get $options ylabel] : ""}]
-
-    # data ranges, limit lines included
-    set xs {}
     set ys {}
-    foreach item $series {
-        set x [dict get $item x]
-        set y [dict get $item y]
-        if {[llength $x] != [llength $y] || [llength $x] < 2} {
-            error "series [dict get $item label]: x and y do not pair up"
-        }
-        lappend xs {*}$x
-        lappend ys {*}$y
-    }
+    foreach item $series { lappend ys {*}[dict get $item y] }
     foreach limit $limits { lappend ys [lindex $limit 0] }
-    set xr [expr {[dict exists $options xrange] ? [dict get $options xrange]
-                  : [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}]
-    set yr [expr {[dict exists $options yrange] ? [dict get $options yrange]
-                  : [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]}]
-    lassign [plot::ticks {*}$xr] x0 x1 xstep
-    lassign [plot::ticks {*}$yr] y0 y1 ystep
-
+    set yaxis [plot::yaxis $ys $options]
+    lassign $xaxis x0 x1 xstep
+    lassign $yaxis y0 y1 ystep log
     set out {}
-    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\"\
-        font-family=\"$font\" font-size=\"12\">"
-    lappend out "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$height\" fill=\"white\"/>"
 
     # grid and tick labels
     for {set value $x0} {$value <= $x1 + $xstep / 2} {set value [expr {$value + $xstep}]} {
         set px [plot::crisp [plot::map $value $x0 $x1 $left $right]]
         lappend out "<line x1=\"$px\" y1=\"$top\" x2=\"$px\" y2=\"$bottom\" stroke=\"#dddddd\" stroke-width=\"1\" stroke-opacity=\"1\"/>"
-        lappend out "<text x=\"$px\" y=\"[expr {$bottom + 16}]\" text-anchor=\"middle\">[plot::label $value $xstep]</text>"
+        if {[plot::option $options xticks 1]} {
+            lappend out "<text x=\"$px\" y=\"[expr {$bottom + 16}]\" text-anchor=\"middle\">[plot::label $value $xstep]</text>"
+        }
     }
     for {set value $y0} {$value <= $y1 + $ystep / 2} {set value [expr {$value + $ystep}]} {
         set py [plot::crisp [plot::map $value $y0 $y1 $bottom $top]]
+        if {$log} {
+            set decade [expr {10.0 ** round($value)}]
+            set text [plot::label $decade $decade]
+        } else {
+            set text [plot::label $value $ystep]
+        }
         lappend out "<line x1=\"$left\" y1=\"$py\" x2=\"$right\" y2=\"$py\" stroke=\"#dddddd\" stroke-width=\"1\" stroke-opacity=\"1\"/>"
-        lappend out "<text x=\"[expr {$left - 6}]\" y=\"[format %.1f [expr {$py + 4}]]\" text-anchor=\"end\">[plot::label $value $ystep]</text>"
+        lappend out "<text x=\"[expr {$left - 6}]\" y=\"[format %.1f [expr {$py + 4}]]\" text-anchor=\"end\">$text</text>"
     }
     lappend out "<rect x=\"$left\" y=\"$top\" width=\"[expr {$right - $left}]\" height=\"[expr {$bottom - $top}]\"\
         fill=\"none\" stroke=\"black\" stroke-width=\"1\" stroke-opacity=\"1\"/>"
 
-    # titles
-    set middle [expr {($left + $right) / 2}]
-    lappend out "<text x=\"$middle\" y=\"22\" text-anchor=\"middle\" font-size=\"14\">[plot::escape $title]</text>"
-    lappend out "<text x=\"$middle\" y=\"[expr {$bottom + 40}]\" text-anchor=\"middle\">[plot::escape $xlabel]</text>"
+    # ImageMagick's renderer drops a rotation about a point and turns the
+    # other way from the SVG standard, so +90 reads upwards in the PNG.
     set ymiddle [expr {($top + $bottom) / 2}]
-    lappend out "<text x=\"18\" y=\"$ymiddle\" text-anchor=\"middle\"\
-        transform=\"rotate(-90 18 $ymiddle)\">[plot::escape $ylabel]</text>"
+    lappend out "<text transform=\"translate(18,$ymiddle) rotate(90)\"\
+        text-anchor=\"middle\">[plot::escape [plot::option $options ylabel {}]]</text>"
 
     # limit lines
     foreach limit $limits {
         lassign $limit value text
-        set py [plot::crisp [plot::map $value $y0 $y1 $bottom $top]]
+        set py [plot::crisp [plot::ypixel $value $yaxis $top $bottom]]
         lappend out "<line x1=\"$left\" y1=\"$py\" x2=\"$right\" y2=\"$py\" stroke=\"#b03a2e\"\
             stroke-width=\"1.2\" stroke-opacity=\"1\" stroke-dasharray=\"6,4\"/>"
         lappend out "<text x=\"[expr {$right - 4}]\" y=\"[format %.1f [expr {$py - 4}]]\" text-anchor=\"end\"\
@@ -263,23 +267,92 @@ proc plot::svg {path series limits options} {
         set colour [lindex $colours [expr {$index % [llength $colours]}]]
         set points {}
         foreach x [dict get $item x] y [dict get $item y] {
+            if {$x < $x0 || $x > $x1} continue
             lappend points [format %.1f,%.1f [plot::map $x $x0 $x1 $left $right] \
-                                [plot::map $y $y0 $y1 $bottom $top]]
+                                [plot::ypixel $y $yaxis $top $bottom]]
         }
         lappend out "<polyline fill=\"none\" stroke=\"$colour\" stroke-width=\"1.6\" stroke-opacity=\"1\"\
             points=\"[join $points { }]\"/>"
-        set ly [expr {$top + 12 + 20 * $index}]
-        lappend out "<line x1=\"[expr {$right + 12}]\" y1=\"$ly\" x2=\"[expr {$right + 36}]\" y2=\"$ly\"\
-            stroke=\"$colour\" stroke-width=\"2\" stroke-opacity=\"1\"/>"
-        lappend out "<text x=\"[expr {$right + 42}]\" y=\"[expr {$ly + 4}]\">[plot::escape [dict get $item label]]</text>"
+        if {[plot::option $options legend 1]} {
+            set ly [expr {$top + 12 + 20 * $index}]
+            lappend out "<line x1=\"[expr {$right + 12}]\" y1=\"$ly\" x2=\"[expr {$right + 36}]\" y2=\"$ly\"\
+                stroke=\"$colour\" stroke-width=\"2\" stroke-opacity=\"1\"/>"
+            lappend out "<text x=\"[expr {$right + 42}]\" y=\"[expr {$ly + 4}]\">[plot::escape [dict get $item label]]</text>"
+        }
         incr index
     }
+    return $out
+}
+
+# Writes an SVG of panels stacked over one x axis. Each panel is a list
+# {series limits options}; series is a list of dicts with label, x and y,
+# limits a list of {value label} drawn as dashed horizontal lines. Figure
+# options are title, xlabel and xrange {lo hi}.
+# ImageMagick's own SVG renderer starts with a stroke opacity of 0, so every
+# stroked element sets stroke-opacity or it is not drawn.
+proc plot::stacked {path panels options} {
+    variable width
+    variable height
+    variable left
+    variable right
+    variable top
+    variable bottom
+    variable font
+
+    if {[llength $panels] == 0} { error "nothing to plot in $path" }
+    set xs {}
+    foreach panel $panels {
+        lassign $panel series
+        if {[llength $series] == 0} { error "nothing to plot in $path" }
+        foreach item $series {
+            set x [dict get $item x]
+            set y [dict get $item y]
+            if {[llength $x] != [llength $y] || [llength $x] < 2} {
+                error "series [dict get $item label]: x and y do not pair up"
+            }
+            lappend xs {*}$x
+        }
+    }
+    set xaxis [plot::ticks {*}[plot::option $options xrange \
+                                   [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]]
+
+    set out {}
+    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\"\
+        font-family=\"$font\" font-size=\"12\">"
+    lappend out "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$height\" fill=\"white\"/>"
+
+    # panels share the plot height, 12 pixels apart
+    set count [llength $panels]
+    set gap 12.0
+    set share [expr {($bottom - $top - $gap * ($count - 1)) / $count}]
+    set index 0
+    foreach panel $panels {
+        lassign $panel series limits panel_options
+        set panel_top [expr {$top + $index * ($share + $gap)}]
+        set panel_bottom [expr {$panel_top + $share}]
+        if {$index < $count - 1} { dict set panel_options xticks 0 }
+        lappend out {*}[plot::panel $series $limits $panel_options $xaxis \
+                            [plot::crisp $panel_top] [plot::crisp $panel_bottom]]
+        incr index
+    }
+
+    # titles
+    set middle [expr {($left + $right) / 2}]
+    lappend out "<text x=\"$middle\" y=\"22\" text-anchor=\"middle\" font-size=\"14\">[plot::escape [plot::option $options title {}]]</text>"
+    lappend out "<text x=\"$middle\" y=\"[expr {$bottom + 40}]\" text-anchor=\"middle\">[plot::escape [plot::option $options xlabel {}]]</text>"
     lappend out "</svg>"
 
     set fh [open $path w]
     puts $fh [join $out \n]
     close $fh
     return $path
+}
+
+# A single panel. Options: title, xlabel, ylabel, xrange {lo hi},
+# yrange {lo hi}, ylog.
+proc plot::svg {path series limits options} {
+    if {[llength $series] == 0} { error "nothing to plot in $path" }
+    plot::stacked $path [list [list $series $limits $options]] $options
 }
 
 proc plot::escape {text} {
@@ -297,6 +370,14 @@ proc plot::png {svg png} {
 proc plot::chart {png series limits options} {
     set svg [file rootname $png].svg
     plot::svg $svg $series $limits $options
+    plot::png $svg $png
+    file delete $svg
+    return $png
+}
+
+proc plot::chart_stacked {png panels options} {
+    set svg [file rootname $png].svg
+    plot::stacked $svg $panels $options
     plot::png $svg $png
     file delete $svg
     return $png
@@ -402,10 +483,114 @@ proc plot::model {prefix arguments} {
     return $written
 }
 
+# One "name = number" line of a bench log; none or several fail
+proc plot::log_figure {path name} {
+    if {![file readable $path]} { error "no log $path" }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set matches [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\\s*\$" $text]
+    if {[llength $matches] != 2} { error "$path: expected one line '$name = ...'" }
+    set value [lindex $matches 1]
+    if {![string is double -strict $value]} { error "$path: $name is not a number: $value" }
+    return $value
+}
+
+# time in us and one scaled column of a table, thinned
+proc plot::trace {label table time column scale {shift 0.0}} {
+    set t [lmap value [plot::column $table $time] {expr {1e6 * $value - $shift}}]
+    set y [lmap value [plot::column $table $column] {expr {$scale * $value}}]
+    lassign [plot::thin $t $y 600] x y
+    dict create label $label x $x y $y
+}
+
+# span in us from a command line
+proc plot::span {text} {
+    if {![string is double -strict $text] || $text <= 0} { error "span $text us" }
+    return $text
+}
+
+# XI amplitude on a log axis over the bank code, span_us from EN, from a
+# model record per corner
+proc plot::start {png span_us arguments} {
+    set amplitude {}
+    set code {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner path
+        set table [plot::read_table $path]
+        lappend amplitude [plot::trace $corner $table time amplitude 1e3]
+        lappend code [plot::trace $corner $table time code 1]
+    }
+    plot::chart_stacked $png [list \
+        [list $amplitude {} {ylabel "XI amplitude (mV)" ylog 1}] \
+        [list $code {} {ylabel "bank code" legend 0 yrange {0 63}}]] \
+        [list title "Start-up from EN, model" xlabel "time from EN (us)" \
+             xrange [list 0 [plot::span $span_us]]]
+}
+
+# The model record against the startlong record of a transistor run, whose
+# header is a comment and whose time starts en_us before EN
+proc plot::compare {png span_us model transistors en_us} {
+    set modelled [plot::read_table $model]
+    set simulated [plot::read_table $transistors {time_s amplitude_v code_at_least rdy}]
+    plot::chart_stacked $png [list \
+        [list [list [plot::trace model $modelled time amplitude 1e3] \
+                    [plot::trace transistors $simulated time_s amplitude_v 1e3 $en_us]] \
+              {} {ylabel "XI amplitude (mV)" ylog 1}] \
+        [list [list [plot::trace model $modelled time code 1] \
+                    [plot::trace transistors $simulated time_s code_at_least 1 $en_us]] \
+              {} {ylabel "bank code" legend 0 yrange {0 63}}]] \
+        [list title "Start-up from 5 nA at tt, model and transistors" xlabel "time from EN (us)" \
+             xrange [list 0 [plot::span $span_us]]]
+}
+
+# supply current span_us from EN, from a model record per corner
+proc plot::supply {png span_us arguments} {
+    set series {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner path
+        lappend series [plot::trace $corner [plot::read_table $path] time idd 1e6]
+    }
+    plot::chart $png $series {} \
+        [list title "Supply current from EN, model" xlabel "time from EN (us)" \
+             ylabel "supply current (uA)" xrange [list 0 [plot::span $span_us]]]
+}
+
+# Clock frequency after RDY against the final frequency, with the 20 ppm
+# band, span_us long, from the model bench's run folder per corner
+proc plot::settle {png span_us arguments} {
+    plot::span $span_us
+    set series {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner dir
+        set log [file join $dir command.log]
+        set rdy [plot::log_figure $log rdy_us]
+        set final [plot::log_figure $log final_frequency_hz]
+        if {$rdy < 0 || $final <= 0} { error "$log: rdy_us $rdy, final_frequency_hz $final" }
+        set table [plot::read_table [file join $dir model_record.txt]]
+        set x {}
+        set y {}
+        foreach t [plot::column $table time] f [plot::column $table frequency] {
+            set after [expr {1e6 * $t - $rdy}]
+            if {$after < 0 || $after > $span_us} continue
+            lappend x $after
+            lappend y [expr {($f / $final - 1.0) * 1e6}]
+        }
+        if {[llength $x] < 2} { error "$dir: the record holds no span after RDY" }
+        lappend series [dict create label $corner x $x y $y]
+    }
+    plot::chart $png $series {{20 "+20 ppm"} {-20 "-20 ppm"}} \
+        [list title "Clock frequency after RDY, model" xlabel "time from RDY (us)" \
+             ylabel "error from the final frequency (ppm)" xrange [list 0 $span_us]]
+}
+
 proc plot::main {arguments} {
     set usage "usage: plot.tcl frequency|rn PNG CORNER=TABLE ...\n\
         \       plot.tcl clock PNG WAVE VDD\n\
-        \       plot.tcl model PREFIX CORNER=RECORD ..."
+        \       plot.tcl model PREFIX CORNER=RECORD ...\n\
+        \       plot.tcl start|supply PNG SPAN_US CORNER=RECORD ...\n\
+        \       plot.tcl compare PNG SPAN_US MODEL_RECORD STARTLONG_RECORD EN_US\n\
+        \       plot.tcl settle PNG SPAN_US CORNER=MODEL_RUN ..."
     if {[llength $arguments] < 3} { error $usage }
     set arguments [lassign $arguments kind target]
     switch -- $kind {
@@ -413,6 +598,10 @@ proc plot::main {arguments} {
         rn        { set written [plot::rn $target $arguments] }
         clock     { set written [plot::clock $target {*}$arguments] }
         model     { set written [plot::model $target $arguments] }
+        start     { set written [plot::start $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        supply    { set written [plot::supply $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        compare   { set written [plot::compare $target {*}$arguments] }
+        settle    { set written [plot::settle $target [lindex $arguments 0] [lrange $arguments 1 end]] }
         default   { error $usage }
     }
     foreach png $written { puts "plot: wrote $png ([file size $png] bytes)" }

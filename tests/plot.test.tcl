@@ -169,6 +169,39 @@ test model-column {a record without the supply current fails} -body {
     plot::model [file join $::scratch short] [list tt=$path]
 } -returnCodes error -result {no column idd}
 
+test yaxis-log {a log axis runs over whole decades} -body {
+    plot::yaxis {0.003 350} {ylog 1}
+} -result {-3.0 3.0 1.0 1}
+
+test yaxis-log-zero {zero on a log axis fails} -body {
+    plot::yaxis {0 350} {ylog 1}
+} -returnCodes error -match glob -result {*on a log axis}
+
+test table-commented-header {a record whose header is a comment takes given names} -body {
+    set path [file join $::scratch startlong_record]
+    set fh [open $path w]
+    puts $fh "# time_s amplitude_v code_at_least rdy\n5.0e-07 0.00100 0 0\n1.5e-06 0.00200 1 0"
+    close $fh
+    set table [plot::read_table $path {time_s amplitude_v code_at_least rdy}]
+    list [dict keys $table] [plot::column $table code_at_least]
+} -result {{time_s amplitude_v code_at_least rdy} {0 1}}
+
+test start-panels {the start curve stacks two panels, one legend} -body {
+    set png [plot::start [file join $::scratch start.png] 5 \
+                 [list tt=[file join $::cases plot_record.csv]]]
+    exec magick identify -format %wx%h $png
+} -result {640x400}
+
+test settle-no-rdy {a model run whose log has no RDY time fails} -body {
+    set dir [file join $::scratch model_run]
+    file mkdir $dir
+    file copy -force [file join $::cases plot_record.csv] [file join $dir model_record.txt]
+    set fh [open [file join $dir command.log] w]
+    puts $fh "startup_us = 4.0\nfinal_frequency_hz = 24000000.0"
+    close $fh
+    plot::settle [file join $::scratch settle.png] 10 [list tt=$dir]
+} -returnCodes error -match glob -result {*expected one line 'rdy_us = ...'}
+
 test main-garbled {the frequency plot of a damaged table fails} -body {
     plot::main [list frequency [file join $::scratch garbled.png] \
                     tt=[file join $cases plot_garbled.csv]]
