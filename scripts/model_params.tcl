@@ -501,15 +501,26 @@ proc model::extract {} {
         rn $rm \
         gain [model::interpolate $amplitudes [dict get $params curve_gain] $settled] \
         f [model::interpolate $amplitudes [dict get $params curve_frequency] $settled]]
+    # and at a third and two thirds of the way from the trip to it
+    set between {}
+    foreach part {0.333 0.667} {
+        set a [expr {$trip + $part * ($settled - $trip)}]
+        lappend between [dict create amplitude $a rn [model::interpolate $amplitudes [dict get $params curve_rn] $a] \
+            gain [model::interpolate $amplitudes [dict get $params curve_gain] $a] \
+            f [model::interpolate $amplitudes [dict get $params curve_frequency] $a] \
+            dc [model::interpolate [lrange $amplitudes 1 end] $dcs $a]]
+    }
+    set names {0 nom settled third twothirds}
     lassign $check_cycles first last
-    foreach name {0 nom settled} code [list 0 $nom $nom] deten [list $vdd 0 0] \
-            amplitude [list $trip $trip $settled] \
+    foreach name $names code [list 0 $nom $nom $nom $nom] deten [list $vdd 0 0 0 0] \
+            amplitude [list $trip $trip $settled [dict get [lindex $between 0] amplitude] [dict get [lindex $between 1] amplitude]] \
             dc [list [dict get [lindex $core 0] dc] [dict get [lindex $core 1] dc] \
-                    [model::interpolate [lrange $amplitudes 1 end] $dcs $settled]] \
+                    [model::interpolate [lrange $amplitudes 1 end] $dcs $settled] \
+                    [dict get [lindex $between 0] dc] [dict get [lindex $between 1] dc]] \
             expected [list [dict get $codes 0 trip] [lindex $points [expr {[lsearch -real $curve 1.0] + 1}]] \
-                          $expected_settled] {
+                          $expected_settled [lindex $between 0] [lindex $between 1]] {
         set ipre [expr {$amplitude / [dict get $expected gain]}]
-        set rows [model::tran check_$name [lsearch {0 nom settled} $name] $code $ipre $dc $last $deten]
+        set rows [model::tran check_$name [lsearch $names $name] $code $ipre $dc $last $deten]
         set figures [model::tran_figures $rows $first $last]
         dict set checks check_${name}_amplitude [dict get $figures amplitude]
         dict set checks check_${name}_rn_tran [dict get $figures rn]
@@ -526,15 +537,24 @@ proc model::extract {} {
     }
 
     # The fold holds RN at the settled point but not its frequency, which the
-    # core's large swing pulls lower. The curve takes the settled transient's
-    # frequency, its error growing linearly in amplitude from none at the trip.
-    set at [dict get $measured settled amplitude]
-    set error [expr {[dict get $measured settled f]
-                     - [model::interpolate $amplitudes [dict get $params curve_frequency] $at]}]
+    # core's large swing pulls lower, and the pull grows faster than the
+    # amplitude. The curve takes the transients' frequencies at a third, two
+    # thirds and all of the way from the trip, joined by straight lines from
+    # none at the trip and held beyond the settled point.
+    set at [list $trip]
+    set errors [list 0.0]
+    foreach name {third twothirds settled} {
+        set a [dict get $measured $name amplitude]
+        set error [expr {[dict get $measured $name f]
+                         - [model::interpolate $amplitudes [dict get $params curve_frequency] $a]}]
+        if {$a <= [lindex $at end]} { error "the $name check did not reach a larger amplitude" }
+        lappend at $a
+        lappend errors $error
+        dict set checks ${name}_correction_ppm [expr {1e6 * $error / [dict get $measured $name f]}]
+    }
     dict set params curve_frequency [lmap a $amplitudes f [dict get $params curve_frequency] {
-        expr {$a <= $trip ? $f : $f + $error * min(1.0, ($a - $trip) / ($at - $trip))}
+        expr {$a <= $trip ? $f : $f + [model::interpolate $at $errors $a]}
     }]
-    dict set checks settled_correction_ppm [expr {1e6 * $error / [dict get $measured settled f]}]
     dict create params $params checks $checks
 }
 

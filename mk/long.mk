@@ -1,0 +1,17 @@
+# ---------------------------------------------------------------------------
+# long.mk  --  transistor runs too long for CI
+# ---------------------------------------------------------------------------
+
+LONG_CONFIG := long/cisvel_long.toml
+
+.PHONY: settle startlong
+
+# clock settling after RDY, about two hours a corner
+settle: all
+	for corner in tt ss_hot; do \
+	    signoff sim $(LONG_CONFIG) settle --corner $$corner --samples 0 --out build/long/settle_$$corner || exit 1; \
+	done
+
+# whole macro from 5 nA of motional current at tt, about 100 minutes
+startlong: all
+	signoff sim $(LONG_CONFIG) startlong --corner tt --samples 0 --out build/long/startlong_tt

@@ -47,21 +47,30 @@ phasor fed back from the network run by run, diverged within two passes.
 
 ## 3. Fix
 
-The model bench takes the settled frequency from the third transient and
-moves the nominal code's curve by the fold's error there, the error growing
-linearly in amplitude from none at the trip amplitude, where the check holds
-within 1 ppm, to the settled amplitude, and held beyond it. RN, the amplitude
-and the gain still come from the fold, which the same transient confirms
-within 2.5 ohm. The correction is printed as settled_correction_ppm. The
-table below gives the figures after the fix.
+The model bench runs two more transients at the nominal code, at a third and
+at two thirds of the way from the trip amplitude to the fold's settled
+amplitude, each started at the DC that the core run gives for its amplitude.
+The nominal code's curve is moved by the fold's frequency error at each of the
+three transients, joined by straight lines from none at the trip amplitude,
+where the check holds within about 1 ppm, and held beyond the settled point.
+RN, the amplitude and the gain still come from the fold, which the same
+transients confirm. The corrections are printed as third_correction_ppm,
+twothirds_correction_ppm and settled_correction_ppm. A first version moved the
+curve linearly from the trip to the settled point. The long transistor runs
+of the settling note showed that the pull grows faster than the amplitude, and
+the linear shape read start-up 74 us early at tt.
 
-| Corner  | startup_us | rdy_us | energy_nj | Run                                         |
-|---------|------------|--------|-----------|---------------------------------------------|
-| tt      | 310.8      | 256.8  | 51.37     | `make model-params`, model                  |
-| ss_hot  | 392.6      | 326.6  | 50.68     | model bench at ss_hot, model                |
-| ss_cold | 308.3      | 245.6  | 38.51     | model bench at ss_cold (cycles 10 to 50), model |
-| ff_hot  | 349.6      | 264.9  | 77.33     | model bench at ff_hot (cycles 10 to 50), model  |
+The table below gives the figures after the fix, each from `signoff sim
+signoff/cisvel.toml model --corner CORNER --samples 0` (model, parameters from
+block runs with the extracted bank).
 
-The linear shape between the trip and the settled amplitude is an assumption.
-The clock leaves the 20 ppm band about halfway up that growth, so a shape that
-bends early or late moves start-up by some tens of microseconds.
+| Corner  | startup_us | rdy_us | energy_nj | third, ppm | two thirds, ppm | settled, ppm |
+|---------|------------|--------|-----------|------------|-----------------|--------------|
+| tt      | 384.8      | 256.8  | 62.61     | +1.1       | -7.4            | -22.9        |
+| ss_cold | 308.3      | 245.6  | 38.51     | +0.7       | -3.4            | -18.7        |
+| ss_hot  | 392.6      | 326.6  | 50.68     | +0.8       | -2.6            | -12.5        |
+| ff_hot  | 383.3      | 264.9  | 82.67     | +0.1       | -12.0           | -25.0        |
+
+The worst corner, ss_hot, leaves 21.5% margin to 500 us. Between the three
+points the shape is still a straight line, and the settling note compares the
+result with transistors.
