@@ -147,8 +147,12 @@ proc model::compression {name levels} {
     set dir [bench::env SIGNOFF_DIR]
     set period [expr {1.0 / $fdrive}]
     lassign [model::drive_rows $levels $period] rows windows
+
+    # a filesource starts over after its last row, so the last level is held
+    # past the end of the run
+    set hold [lreplace [lindex $rows end] 0 0 [expr {[lindex $rows end 0] + 2 * $period}]]
     set fh [open [file join $dir model_levels.txt] w]
-    foreach row $rows { puts $fh [join [lmap x $row {format %.9e $x}] " "] }
+    foreach row [concat $rows [list $hold]] { puts $fh [join [lmap x $row {format %.9e $x}] " "] }
     close $fh
 
     set stop [expr {[lindex $rows end 0] + $period}]
@@ -307,6 +311,8 @@ proc model::squarer {name xo_dc} {
         lappend rows [list $t $a]
         lappend windows [list [expr {$t - $squarer_measure * $period}] $t]
     }
+    # held past the end of the run, as in model::compression
+    lappend rows [list [expr {$t + 2 * $period}] [lindex $rows end 1]]
     set fh [open [file join $dir model_squarer_levels.txt] w]
     foreach row $rows { puts $fh [format "%.9e %.9e" {*}$row] }
     close $fh
