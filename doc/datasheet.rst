@@ -168,7 +168,7 @@ the analog top simulates the drawn bank from its capacitance-only extraction
 and the other cells from their schematics. The det, sq and por benches
 simulate their own block alone, from its schematic. The model rows run the
 real-number start-up model on parameters that the model bench takes from
-those simulations at the same corner.
+those simulations at the same corner. Runs M, L and R were made outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -176,24 +176,34 @@ those simulations at the same corner.
 
    * - Run
      - Command
-   * - S
-     - ``make signoff`` on commit 8668c59. Its first configuration,
-       ``signoff run signoff/cisvel.toml``, ran every row at its corners and
-       samples and the three planted faults, and ended SIGNOFF FAIL because
-       trim_proc and trim_proc_corners gave no value (section 11). Make
-       stopped there, so signoff/cisvel_bank.toml was not run. The shared
-       bench script, the trim procedure and the trim_rule and trimproc
-       benches were changed in the working tree while run S ran, so benches
-       that started later may not match commit 8668c59. The trim rows are the
-       ones known to be affected.
+   * - C
+     - ``bash .ci/run`` on a clean clone of commit ce9fb28 with an empty
+       HOME. Its first configuration, ``signoff run signoff/cisvel.toml``,
+       ran every row at its corners and samples and the three planted faults,
+       and ended SIGNOFF FAIL. The model bench failed at ss_cold, because its
+       squarer block run went past the end of its level table (section 1 of
+       the note on model block runs that ran past their level tables), so startup and
+       model_fold have no ss_cold figure from this run and the fault
+       bias_mirror_ratio could not be judged. Every other row was measured.
+       Make stopped there, so signoff/cisvel_bank.toml was not run.
+   * - M
+     - ``signoff sim signoff/cisvel.toml model --corner CORNER --samples 0``
+       at ss_cold and tt, on the working tree of commit ce9fb28 with the level
+       tables held past the end of the run (section 2 of the same note). At tt
+       it repeats every figure of run C.
    * - CI
      - ``bash .ci/run`` on a clean clone of commit 86b8cee, whose
        ``signoff run signoff/cisvel_bank.toml`` gave SIGNOFF PASS. The bank
-       rows, the bank's DRC and LVS and the layout fault come from it.
+       rows, the bank's DRC and LVS and the layout fault come from it. The bank
+       has not changed since.
    * - L
      - ``signoff sim long/cisvel_long.toml startlong --corner tt --samples 0
        --out build/long/startlong_tt``, the whole macro on transistors from
-       5 nA of motional current, run outside CI (section 5)
+       5 nA of motional current (section 5.3)
+   * - R
+     - ``signoff sim long/cisvel_long.toml settle --corner CORNER --samples 0
+       --out build/long/settle_CORNER`` at tt and ss_hot, the analog top on
+       transistors after RDY for 400 us (section 5.5)
 
 The specification's rows are given below. Typical is tt without mismatch.
 The worst figure is over the row's corners and samples.
@@ -213,157 +223,157 @@ The worst figure is over the row's corners and samples.
      - 584.0 ohm
      - 474.4 ohm
      - ss_hot
-     - S, extracted bank
+     - C, extracted bank
    * - rn_nom
      - at least 60 ohm
      - 189.7 ohm
      - 139.2 ohm
      - ss_hot
-     - S, extracted bank
+     - C, extracted bank
    * - startup
      - at most 500 us
-     - 310.8 us
+     - 384.8 us
      - 392.6 us
      - ss_hot
-     - S, model
+     - C, M at ss_cold, model
    * - energy
      - at most 100 nJ
-     - 51.37 nJ
-     - 51.37 nJ
+     - 62.61 nJ
+     - 62.61 nJ
      - tt
-     - S, model
+     - C, model
    * - tau_agree
      - at most 15%
      - 0.38%
      - 0.41%
      - ss_cold
-     - S, model against transistors, extracted bank
+     - C, model against transistors, extracted bank
    * - idd
      - at most 230 uA
      - 123.7 uA
      - 123.7 uA
      - tt
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - trim_plus
      - at least 50 ppm
      - 418.4 ppm
      - 415.7 ppm
      - tt, sample 16 of 20
-     - S, extracted bank
+     - C, extracted bank
    * - trim_minus
      - at least 50 ppm
      - 82.2 ppm
      - 82.0 ppm
      - tt, sample 16 of 20
-     - S, extracted bank
+     - C, extracted bank
    * - trim_step
      - at most 7 ppm
      - 6.12 ppm
      - 6.18 ppm
      - tt, sample 14 of 20
-     - S, extracted bank
+     - C, extracted bank
    * - trim_monotonic
      - 0 reversals
      - 0
      - 0
      - tt, 20 samples
-     - S, extracted bank
+     - C, extracted bank
    * - trim_proc
      - at most 1 ppm
-     - none
-     - none
+     - 0 ppm
+     - 0 ppm
      - tt, 10 samples
-     - S, bench failed (section 11)
+     - C, extracted bank
    * - loop_cycles
      - at most 450
      - 342.0 cycles
      - 358.5 cycles
      - ss_cold
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - loop_rails
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - loop_cycles_mc
      - at most 450
      - 342.0 cycles
      - 349.2 cycles
      - tt, sample 6 of 8
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - loop_rails_mc
      - at most 10% of VDD
      - 0%
      - 0%
      - tt, 8 samples
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - function_tt
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - core_pm
      - at least 45 deg
      - 88.2 deg
      - 88.2 deg
      - tt
-     - S, extracted bank
+     - C, extracted bank
    * - squarer_pm
      - at least 45 deg
      - 68.2 deg
      - 63.1 deg
      - ss_hot
-     - S, extracted bank
+     - C, extracted bank
    * - core_wake
      - at most 20 us
      - 2.01 us
      - 3.24 us
      - ss_cold
-     - S, extracted bank
+     - C, extracted bank
    * - squarer_wake
      - at most 20 us
      - 1.31 us
      - 2.32 us
      - ss_cold
-     - S, extracted bank
+     - C, extracted bank
    * - logic_bench
      - 0 failed checks
      - 0 of 166
      - 0 of 166
      - no corner
-     - S, RTL around the model, Icarus
+     - C, RTL around the model, Icarus
    * - logic_reset
      - 0 unknown outputs
      - 0
      - 0
      - no corner
-     - S, kit-cell netlist, Icarus
+     - C, kit-cell netlist, Icarus
    * - flow_drc
      - 0 violations
      -
      - 0
      - routed once
-     - S, routed loop logic
+     - C, routed loop logic
    * - flow_setup
      - at least 0 ns
      -
      - 24.37 ns
      - slow library corner
-     - S, routed loop logic
+     - C, routed loop logic
    * - flow_hold
      - at least 0 ns
      -
      - 0.123 ns
      - fast library corner
-     - S, routed loop logic
+     - C, routed loop logic
    * - phase_noise (stretch)
      - at most -135 dBc/Hz
      - -146.8 dBc/Hz
      - -146.8 dBc/Hz
      - tt
-     - S, estimate from .noise, extracted bank
+     - C, estimate from .noise, extracted bank
 
 The project adds the rows below to the specification's.
 
@@ -382,109 +392,109 @@ The project adds the rows below to the specification's.
      - 116.4 mV
      - 111.8 and 127.9 mV
      - ff_hot, ss_hot
-     - S, schematic
+     - C, schematic
    * - macro_trip
      - 102 to 138 mV
      - 122.0 mV
      - 105.2 and 131.0 mV
      - ff_hot, ss_hot
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - macro_trip_mc
      - 102 to 138 mV
      - 122.0 mV
      - 104.9 and 123.7 mV
      - tt, samples 6 and 2 of 8
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - squarer_swing
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - S, schematic
+     - C, schematic
    * - steady_amplitude
      - at least 197 mV
      - 335.0 mV
      - 303.2 mV
      - ss_cold
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - trim_minus_corners
      - at least 50 ppm
      - 82.2 ppm
      - 62.0 ppm
      - ff_hot
-     - S, extracted bank
+     - C, extracted bank
    * - trim_step_corners
      - at most 7 ppm
      - 6.12 ppm
      - 6.92 ppm
      - ss_cold
-     - S, extracted bank
+     - C, extracted bank
    * - trim_proc_corners
      - at most 1 ppm
-     - none
-     - none
+     - 0 ppm
+     - 0 ppm
      - every corner
-     - S, bench failed (section 11)
+     - C, extracted bank
    * - trim_rule
      - at most 2 ppm
-     - 0.11 ppm
-     - 0.11 ppm
+     - 0.113 ppm
+     - 0.113 ppm
      - tt
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - kick_plate
      - at least -0.6 V
      - -0.428 V
      - -0.512 V
      - ss_cold
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - kick_junction
      - at most 10 nA
      - 0.004 nA
      - 0.82 nA
      - ss_hot
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - restart_code
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - restart_error
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - S, transistors, extracted bank
+     - C, transistors, extracted bank
    * - sleep_current
      - at most 1 uA
      - 0.156 uA
      - 0.346 uA
      - ff_hot
-     - S, analog top, extracted bank
+     - C, analog top, extracted bank
    * - por_trip
      - 0.8 to 1.0 V
      - 0.897 V
      - 0.880 and 0.908 V
      - ff_hot, ss_hot
-     - S, schematic
+     - C, schematic
    * - por_hold
      - at most 1.05 V
      - 0.763 V
      - 0.787 V
      - ss_cold
-     - S, schematic
+     - C, schematic
    * - por_static
      - at most 1 uA
      - 0.154 uA
      - 0.275 uA
      - ff_hot
-     - S, schematic
+     - C, schematic
    * - model_fold
      - -5 to +5%
      - +0.13%
      - +1.01%
      - ff_hot
-     - S, model against transistors, extracted bank
+     - C, M at ss_cold, model against transistors, extracted bank
    * - bank_step
      - 185 to 238.5 fF
      -
@@ -504,7 +514,10 @@ the logic library's slow corner (1.08 V, 125 C) and fast corner (1.32 V,
 The kick rows do not run at ff_hot, where the clamp is shallowest.
 
 The sign-off plants the faults in the table below, each as a patch, and
-requires the named row or check to fail with it. Every one was caught.
+requires the named row or check to fail with it. Run C caught
+det_offset_short and logic_prescaler. It could not judge bias_mirror_ratio,
+although startup failed with that fault, because startup gave no value at
+ss_cold without it. Run CI caught layout_plate_open.
 
 .. list-table::
    :header-rows: 1
@@ -517,16 +530,16 @@ requires the named row or check to fail with it. Every one was caught.
    * - det_offset_short
      - detector reference rppd drawn a tenth of its length
      - det_trip
-     - 84.9 to 101.9 mV, every corner outside (run S)
+     - 84.9 to 101.9 mV, every corner outside (run C)
    * - logic_prescaler
      - prescaler reloads 1 after a slot, so the loop steps every 7 cycles
      - logic_bench
-     - 35 failed checks (run S)
+     - 35 failed checks (run C)
    * - bias_mirror_ratio
      - bias PMOS diode drawn 10 um wide, so the core runs at 40% of its
        current
      - startup
-     - 468.1 to 648.2 us, two corners outside (run S)
+     - 468.1 to 648.2 us, two corners outside (run C, not judged)
    * - layout_plate_open
      - bank via stack stops one level short, so no Via4 is drawn
      - LVS of the bank
@@ -556,12 +569,48 @@ folded in. Below the trip amplitude a figure moves from one value to the
 other in the square of the amplitude, and above it every other code follows
 the nominal code's curve in proportion. The nominal code also has a curve of
 the same figures against amplitude, 11 points from zero to past its settled
-amplitude, and its frequency is moved to agree with a settled transient of
-the analog top (printed as settled_correction_ppm). The correction grows
-linearly from the trip amplitude to the settled amplitude, which is an
-assumption. A shape that bends early or late can move start-up by some tens
-of microseconds, because the clock comes within 20 ppm about halfway up that
-growth.
+amplitude.
+
+The fold reads the settled frequency high, because near the settled amplitude
+the core's current gains a reactive part that it cannot carry. The nominal
+code's frequency is therefore moved to agree with three transients of the
+analog top at that code, at a third and at two thirds of the way from the trip
+amplitude to the settled amplitude and at the settled amplitude (section 3 of
+the note on the settled frequency in the start-up model). The correction is
+zero at the trip amplitude, where the fold holds within about 1 ppm, runs on
+straight lines between the three points and is held beyond the last. The
+table below gives the corrections (third_correction_ppm,
+twothirds_correction_ppm and settled_correction_ppm, run C, M at ss_cold,
+model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - A third of the way
+     - Two thirds of the way
+     - Settled amplitude
+   * - tt
+     - +1.1 ppm
+     - -7.4 ppm
+     - -22.9 ppm
+   * - ss_cold
+     - +0.7 ppm
+     - -3.4 ppm
+     - -18.7 ppm
+   * - ss_hot
+     - +0.8 ppm
+     - -2.6 ppm
+     - -12.5 ppm
+   * - ff_hot
+     - +0.1 ppm
+     - -12.0 ppm
+     - -25.0 ppm
+
+The pull grows faster than the amplitude, so the correction bends down
+towards the settled point. Between the three points the shape is still a
+straight line.
 
 DET is asserted while DETEN is high and V1 is at or above the trip amplitude
 of the macro's own detector at that corner. The squarer clocks once XO
@@ -577,7 +626,8 @@ during the ramp would add under 0.6 nJ.
 Start-up is the time from EN to the last 0.1 us sample outside 20 ppm of the
 final frequency, with the bank at TRIM and the envelope settled. The energy
 is VDD times the charge drawn from EN to that instant. The table below gives
-the model's figures at each corner with TRIM at 41 (run S, model).
+the model's figures at each corner with TRIM at 41 (run C, M at ss_cold,
+model).
 
 .. list-table::
    :header-rows: 1
@@ -594,8 +644,8 @@ the model's figures at each corner with TRIM at 41 (run S, model).
      - 122.0 mV
      - 223.4 us
      - 256.8 us
-     - 310.8 us
-     - 51.37 nJ
+     - 384.8 us
+     - 62.61 nJ
      - 353.5 mV
    * - ss_cold
      - 125.3 mV
@@ -615,8 +665,8 @@ the model's figures at each corner with TRIM at 41 (run S, model).
      - 105.2 mV
      - 237.0 us
      - 264.9 us
-     - 349.6 us
-     - 77.33 nJ
+     - 383.3 us
+     - 82.67 nJ
      - 307.7 mV
 
 The energy is specified at tt only. The figure below shows the XI amplitude
@@ -625,22 +675,22 @@ on a log scale and the bank code against time at every corner.
 .. figure:: plots/cisvel_model_start.png
    :alt: XI amplitude on a log scale and bank code against time from EN, model, four corners
 
-   Start-up envelope and bank code, run S, model.
+   Start-up envelope and bank code, run C (run M at ss_cold), model.
 
 The envelope grows exponentially at code 0 until DET, and RDY follows DET
 by 33.4 us at tt and 47.0 us at ss_hot. The clock comes within 20 ppm of its
-final frequency for good 54.0 us after RDY at tt and 66.0 us after RDY at
+final frequency for good 128.0 us after RDY at tt and 66.0 us after RDY at
 ss_hot, as the figure below shows.
 
 .. figure:: plots/cisvel_model_settle.png
    :alt: clock frequency error from the final frequency against time from RDY, model, tt and ss_hot
 
    Clock frequency after RDY against the final frequency, with the 20 ppm
-   band, run S, model.
+   band, run C, model.
 
-The steps in these curves fall where XO crosses a point of the
-squarer's delay table, at which the slope of the delay against amplitude
-changes. At tt the clock enters the band at the step near 0.2 V on XO.
+The steps in these curves fall where XO crosses a point of the squarer's
+delay table, at which the slope of the delay against amplitude changes. At ss_hot the clock enters the band at such a step, and at tt
+between two of them.
 
 5.2 Agreement with transistors
 ------------------------------
@@ -649,7 +699,7 @@ The agree bench runs the analog top on transistors at code 0 for 400 cycles
 from about 5.2 mV on XI and fits the envelope's time constant over 389 of
 them. The model's time constant at the same corner is
 ``2 Lm / (|RN| - Rm)``. The table below compares them (row tau_agree,
-run S).
+run C).
 
 .. list-table::
    :header-rows: 1
@@ -686,41 +736,35 @@ run S).
      - 539.7 ohm
      - 537.9 ohm
 
-The model bench checks the folded compression against three transients of
-the analog top: code 0 and the nominal code at the trip amplitude, and the
-nominal code at its settled amplitude. The table below gives the errors of
-RN and the settled correction (run S). The nominal code at the trip is the
-row model_fold.
+The model bench checks the folded compression against transients of the
+analog top at code 0 and the nominal code at the trip amplitude, and at the
+nominal code at its settled amplitude, which also set the corrections of
+section 5.1. The table below gives the errors of RN (run C, M at ss_cold). The nominal code at the trip is the row model_fold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 28 28 28
 
    * - Corner
      - Code 0 at the trip
      - Code 41 at the trip
      - Code 41 settled
-     - Settled correction
    * - tt
      - +3.6%
      - +0.13%
      - -1.2 ohm
-     - -22.9 ppm
    * - ss_cold
      - +3.4%
      - -0.16%
      - -0.1 ohm
-     - -18.7 ppm
    * - ss_hot
      - +2.9%
      - +0.11%
      - +1.3 ohm
-     - -12.5 ppm
    * - ff_hot
      - +9.7%
      - +1.01%
      - -2.4 ohm
-     - -25.0 ppm
 
 At code 0 the fold reads RN 3 to 10% high at the trip amplitude, so the
 model reaches DET slightly early. The small-signal growth, which sets most of
@@ -740,14 +784,14 @@ steps of 4. In run L RDY rose 245.9 us after EN, 10.9 us before the model's
 envelopes grow at the same rate, and the transistors are about 7 us ahead
 already at 1 mV (114.4 against 122.0 us), so the difference arises in the
 first microseconds after EN, while XI settles to its bias point. At 448 us
-the XI amplitude is 308.9 mV on transistors and 303.8 mV in the model. The
+the XI amplitude is 308.9 mV on transistors and 303.8 mV in the model (run C). The
 record holds no frequency, so run L gives no start-up time by the 20 ppm
 criterion.
 
 .. figure:: plots/cisvel_start_compare_tt.png
    :alt: XI amplitude on a log scale and bank code against time from EN at tt, model and transistors
 
-   Start-up from 5 nA at tt, run S (model) and run L (transistors with the
+   Start-up from 5 nA at tt, run C (model) and run L (transistors with the
    extracted bank).
 
 5.4 Start from a preset arm
@@ -757,7 +801,7 @@ The start bench runs the whole macro on transistors, with the loop logic in
 Icarus, from EN at tt with TRIM at 41. The crystal's motional arm is preset to
 90% of the motional current that holds the detector's trip at code 0, so
 that the loop still needs growth to start stepping, and the run ends when RDY
-rises. In run S the detector tripped at 121.96 mV on XI, the preset was
+rises. In run C the detector tripped at 121.96 mV on XI, the preset was
 184.89 uA peak, and RDY rose 33.06 us after EN with the bank at code 41 (row
 function_tt). The bench keeps CLK and RDY only. The figure below shows the
 highest and lowest CLK level in each oscillator cycle, and RDY, from that run.
@@ -765,13 +809,40 @@ highest and lowest CLK level in each oscillator cycle, and RDY, from that run.
 .. figure:: plots/cisvel_start_tt.png
    :alt: CLK high and low levels per cycle and RDY against time, start bench at tt
 
-   Start-up from a preset arm at tt, run S, transistors with the extracted
+   Start-up from a preset arm at tt, run C, transistors with the extracted
    bank.
 
 The loop run starts with the arm preset to the motional current that holds
 the detection threshold at the nominal code. It reaches the nominal code in
 342.0 oscillator cycles at tt and 358.5 cycles at ss_cold, the slowest corner
-(run S), with every clock cycle at its rails.
+(run C), with every clock cycle at its rails.
+
+5.5 Settling after RDY on transistors
+-------------------------------------
+
+The start bench stops at RDY, so runs R hold the analog top at the nominal
+code with DETEN low, from the motional current that holds the trip amplitude
+there, for 400 us. The clock frequency of each 10 us window is the
+least-squares slope of its rising edges. The figure below sets each window
+against the last one (385 us after the preset) beside the model after RDY,
+taken against its own frequency 385 us after RDY. The first window of each
+run, which holds the step of the preset, is left out.
+
+.. figure:: plots/cisvel_settle_compare.png
+   :alt: clock frequency error against the frequency 385 us on, against time after RDY or the preset, model and transistors at tt and ss_hot
+
+   Clock frequency after RDY, run C (model) and runs R (transistors with the
+   extracted bank), with the 20 ppm line.
+
+Measured in this way, the clock is within 20 ppm from 150 us on at tt and
+from 60 us on at ss_hot on transistors, against 115.7 us and 65.9 us in the
+model. Up to about 300 mV the two envelopes stay within 6 mV of each other at
+equal times after RDY (section 3 of the note on clock settling after RDY).
+Added to RDY in run L, the tt figure puts start-up at about 396 us. The
+envelope had not quite settled at 385 us, and a continuation of the last
+windows puts the final frequency about 6 ppm lower at tt, which would give
+about 436 us (13% under 500 us). The design was not changed, and the margin
+stays an open item (section 12).
 
 6. Trim
 =======
@@ -784,7 +855,7 @@ from 24.000 MHz at every corner, with the +-50 ppm window around 24.000 MHz.
 .. figure:: plots/cisvel_frequency.png
    :alt: frequency error from 24.000 MHz against bank code at four corners
 
-   Frequency against bank code, run S, extracted bank.
+   Frequency against bank code, run C, extracted bank.
 
 The table below gives the figures of the same runs. The range and step are
 taken around the code nearest 24.000 MHz.
@@ -826,10 +897,44 @@ taken around the code nearest 24.000 MHz.
 
 These are small-signal frequencies, taken at the core's full gm. The
 oscillator settles where the core's gm has fallen until the circuit presents
-exactly -Rm to the arm, so its frequency differs from these. The settled-gm
-rule takes each code at that gm. In run S settled transients at tt read the
-span from code 10 to code 60 as 217.6 ppm against 217.5 ppm by the rule and
-268.9 ppm at small signal (row trim_rule).
+exactly -Rm to the arm, and where the core's large signal adds load to XI and
+XO, so its frequency differs from these. The trim rule takes each code's
+frequency at that point in two parts. An AC solve of the analog top finds the
+frequency at the settled gm, and drive runs at codes 0, 10 and 60 add the load
+of the core's large signal, which is taken on straight lines in code between
+them (section 11). The trimrule bench checks the rule against settled
+transients of the analog top at codes 10 and 60, with the arm preset and
+zero growth over the last 100 of 300 cycles. The table below gives its
+figures at tt (row trim_rule, run C, transistors, extracted bank), as errors
+from 24.000 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - Code 10
+     - Code 60
+     - Span from 10 to 60
+   * - AC solve at the settled gm
+     - +188.142 ppm
+     - -80.790 ppm
+     - 268.932 ppm
+   * - trim rule, with the added load
+     - +132.649 ppm
+     - -84.886 ppm
+     - 217.535 ppm
+   * - settled transient
+     - +132.352 ppm
+     - -85.296 ppm
+     - 217.648 ppm
+   * - added load
+     - 0.668 pF
+     - 0.153 pF
+     -
+
+The rule reads the span 0.113 ppm short of the transients, against 51.3 ppm
+for the AC solve alone.
 
 7. Negative resistance
 ======================
@@ -842,7 +947,7 @@ limits at code 0 and at the nominal code.
 .. figure:: plots/cisvel_rn.png
    :alt: negative resistance against bank code at four corners
 
-   Negative resistance against bank code, run S, extracted bank.
+   Negative resistance against bank code, run C, extracted bank.
 
 The table below gives the figures at code 0, at the nominal code 41 and at
 code 63.
@@ -875,10 +980,10 @@ code 63.
 8. Supply current
 =================
 
-The steady supply current is 123.7 uA at tt (row idd, run S). It is the sum
+The steady supply current is 123.7 uA at tt (row idd, run C). It is the sum
 of the analog top oscillating at the nominal code with DETEN low and of the
 loop logic as kit cells idling after RDY, whose clock is gated. The table
-below splits it and adds the figures of single blocks, all from run S at tt.
+below splits it and adds the figures of single blocks, all from run C at tt.
 
 .. list-table::
    :header-rows: 1
@@ -911,16 +1016,17 @@ It starts high because the squarer idles at its switching point while XO is
 small, and it falls as XO grows and again at RDY, when the detector is
 switched off. At ff_hot the model bench's squarer draws 129 uA with no
 signal on XO, which makes that corner's start-up energy the largest
-(77.3 nJ). At tt the model ends at 124.2 uA, against 123.7 uA for the
+(82.67 nJ). At tt the model ends at 124.2 uA, against 123.7 uA for the
 transistors with the logic.
 
 .. figure:: plots/cisvel_model_supply.png
    :alt: supply current against time from EN, model, four corners
 
-   Supply current during start-up, run S, model without the loop logic.
+   Supply current during start-up, run C (run M at ss_cold), model without
+   the loop logic.
 
 With EN low the analog top draws at most 0.346 uA, at ff_hot (row
-sleep_current, run S). That figure leaves out the loop logic.
+sleep_current, run C). That figure leaves out the loop logic.
 
 9. Phase noise
 ==============
@@ -934,7 +1040,7 @@ referred to XO, with the squarer self-biased at its switching point and
 loaded by one standard-cell input. The last two, referred to the steady
 swing, form the floor.
 The steady amplitude is taken as XO's DC less 50 mV. The table below gives
-the terms of run S at tt.
+the terms of run C at tt.
 
 .. list-table::
    :header-rows: 1
@@ -997,7 +1103,7 @@ step schedule at every edge, the clock gating after RDY, and the clearing of
 the outputs by EN and PORB. The other three run the RTL around the start-up
 model, on the committed tt parameter set, with TRIM at 41, 63 and 0, and
 check that code, RDY and DETEN follow DET at every edge and that the loop
-clock stops after RDY. In run S it made 166 checks with no failure, and RDY
+clock stops after RDY. In run C it made 166 checks with no failure, and RDY
 rose 256.78 us after EN in the ramp to 41 (row logic_bench).
 
 The reset test simulates the synthesised netlist of kit cells in six copies,
@@ -1009,7 +1115,7 @@ is unknown (row logic_reset).
 The flow maps each clock gate to the kit's integrated gate cell
 (sg13g2_lgcp_1, two in the routed netlist) and builds the clock trees with
 50 um between buffers. The clock is 41.667 ns with a 5% derate. The table
-below gives the routed logic's figures (run S).
+below gives the routed logic's figures (run C).
 
 .. list-table::
    :header-rows: 1
@@ -1033,40 +1139,101 @@ corner.
 ===================
 
 A part is trimmed from one frequency, measured at the nominal code (TRIM 41)
-after RDY. The procedure ``trim::code`` in trim/cisvel_trim.tcl reads the
-committed trim table, made by ``make trim-table`` from the extracted bank at
-tt, and returns TRIM. The table takes each code's frequency at the core gm
-that makes the circuit present -Rm to the arm. The trimproc bench checks the
-procedure over crystals at -30, 0 and +30 ppm at every corner and over 10
-mismatch samples at tt (rows trim_proc and trim_proc_corners).
+after RDY, when the detector is off and the oscillator has settled. The
+procedure ``trim::code`` in trim/cisvel_trim.tcl reads the committed trim
+table and returns TRIM. The table holds the settled frequency of every code
+at tt with the crystal's nominal values. It is made by ``make trim-table``
+from the extracted bank, with 64 codes of AC runs and six drive runs, and
+must be made again whenever the bank changes.
 
-In run S the bench gave no figure. The mismatch samples, which ran first,
-stopped because the trim table lacked the large-signal keys that the bench
-asked for. The corners, which ran after the procedure and the bench were
-changed, stopped because the table then held fewer than two large-signal
-anchors (large_code_N and large_f_N). The table was made again only after
-those runs, so both rows must be run again.
+Each code's frequency in the table is the arm's resonance with the load of
+the AC solve at the settled gm plus the load that the core's large signal
+adds. The AC solve runs the analog top with DETEN low and a bench-only
+transconductance that takes back part of the core's gm, and finds the
+frequency at which the circuit presents exactly -Rm to the arm (section 1 of
+the note on production trim). The added load is measured at codes 0, 10 and
+60 and taken on straight lines in code between them. Each drive run
+simulates the analog top at a static code with the arm replaced by a cosine
+current from XO into XI at the AC solve's frequency, for 300 cycles at 100
+steps a cycle. The impedance that the arm sees is the ratio of the
+fundamentals over the last 100 cycles, and the drive at which -Re(Z) equals
+Rm is found between 1.1 and 1.3 mA, with up to three secant steps more. Its
+reactance gives the large-signal load (section 1 of the note on trim rule
+attempts). A straight line from code 10 to code 60 alone would put code 0
+about 7 ppm off, which is why code 0 is an anchor. The table carries the
+anchors as large_code_N and large_f_N.
+
+The procedure turns each code's frequency into a load through
+f = fs sqrt(1 + Cm/Ceff). The board's share of Ceff (3.5 pF) is fixed, and the
+on-chip share is taken to scale by one factor with the MIM corner, which is
+set at the middle of the range that keeps the crystal within +-30 ppm. The
+procedure then predicts every code's frequency from the one measurement and
+returns the code nearest 24.000 MHz. A target beyond either end of the
+predicted range by more than half an end step is an error.
+
+The trimproc bench checks the procedure (rows trim_proc and
+trim_proc_corners). Each run finds its own per-code frequencies by the AC
+solve with the table's added load, which is taken at tt, trims from the
+nominal code alone and prints the chosen code's error less the best code's.
+At each corner it trims crystals at -30, 0 and +30 ppm, and at tt it trims
+10 mismatch samples, each with a crystal offset drawn from its seed. The
+table below gives the codes chosen at the corners (run C, extracted bank).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Crystal at -30 ppm
+     - Crystal at 0 ppm
+     - Crystal at +30 ppm
+     - Worst excess
+   * - tt
+     - 27
+     - 34
+     - 42
+     - 0 ppm
+   * - ss_cold
+     - 23
+     - 29
+     - 36
+     - 0 ppm
+   * - ss_hot
+     - 23
+     - 29
+     - 36
+     - 0 ppm
+   * - ff_hot
+     - 33
+     - 40
+     - 49
+     - 0 ppm
+
+Every code chosen is the best code. The 10 samples at tt, with crystal
+offsets from -21.8 to +25.7 ppm, chose codes 29 to 41, each the best one, so
+trim_proc is 0 ppm.
 
 12. Open items
 ==============
 
-The items below stand on the sign-off's pending list.
+The sign-off's pending list holds the items below.
 
 * This datasheet and its curves (start-up, frequency against code, RN
   against code, supply current over the start-up, layout) are listed as not
   yet written.
-* The settled-gm rule (row trim_rule) is listed as missing settled
-  transients. In the CI run of commit 86b8cee the span from code 10 to code
-  60 at tt was 268.9 ppm by the rule and 217.6 ppm settled, 51.3 ppm against
-  the 2 ppm limit. The trim table and the trimproc bench rest on the rule, so
-  trim_proc is met in the rule's terms only. Run S reads 0.11 ppm on this row
-  (section 6).
-* The sleep current leaves out the loop logic. As kit cells on VDD, a run
-  from zero read 0.55 uA at tt and 2.96 uA at ff_hot, over the 1 uA of
-  sleep_current. Its operating point stalls at ss_cold, and the run from zero
-  stops at ss_cold and ss_hot, so the sleep bench leaves the logic out until
-  that is solved.
-* The detector trips at 94.4 mV, under the 102 mV of det_trip, at slow
-  transistors, -40 C and 1.08 V with fast passives (crossing run of the det
-  bench, schematic). The trip offset is a bias current times rhigh and rppd,
-  which follow the passives. The four corners do not reach this case.
+* The sleep current leaves out the loop logic. As kit cells on VDD the logic
+  alone leaks 0.044 uA at tt, 0.034 uA at ss_hot and 2.28 uA at ff_hot
+  (operating point and a run from a supply ramp, scratch bench, schematic),
+  which is over the 1 uA of sleep_current at ff_hot. At ss_cold neither run
+  finished in 15 minutes. No choice of single-threshold cells reaches 1 uA
+  there, and a switched rail with its own reset and isolation is not built,
+  so the sleep bench leaves the logic out.
+* The detector trips at 94.4 mV at slow transistors, -40 C and 1.08 V with
+  fast passives (crossing run of the det bench, schematic), under the 102 mV
+  of det_trip. The trip offset is a bias current times rhigh and rppd, which
+  follow the passives.
+* The start-up margin is open. By the model the worst start-up is 392.6 us at
+  ss_hot, 21.5% under 500 us. The long transistor runs outside CI put tt at
+  396 us against the frequency 385 us after RDY, and at about 436 us (13%
+  under) if the final frequency lies where a continuation of the last windows
+  puts it (section 5.5). The design was not changed.

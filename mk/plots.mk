@@ -16,19 +16,26 @@ START_WAVE   ?= $(PLOT_DIR)/start_tt.wave
 TRIM_TABLES   = $(foreach corner,$(PLOT_CORNERS),$(subst %,$(corner),$(TRIM_TABLE)))
 TRIM_PAIRS    = $(foreach corner,$(PLOT_CORNERS),$(corner)=$(subst %,$(corner),$(TRIM_TABLE)))
 
-# sign-off run folders
+# sign-off run folders. MODEL_RUN_<corner> takes one corner's model folder
+# from another run, for example MODEL_RUN_ss_cold=build/rerun/spec/model/ss_cold.
 SIGNOFF_SPEC  ?= build/signoff/cisvel/spec
-MODEL_RECORDS_RUN := $(PLOT_CORNERS:%=$(SIGNOFF_SPEC)/model/%/model_record.txt)
-MODEL_PAIRS   := $(foreach corner,$(PLOT_CORNERS),$(corner)=$(SIGNOFF_SPEC)/model/$(corner)/model_record.txt)
+model_run      = $(or $(MODEL_RUN_$(1)),$(SIGNOFF_SPEC)/model/$(1))
+MODEL_RECORDS_RUN := $(foreach corner,$(PLOT_CORNERS),$(call model_run,$(corner))/model_record.txt)
+MODEL_PAIRS   := $(foreach corner,$(PLOT_CORNERS),$(corner)=$(call model_run,$(corner))/model_record.txt)
 SETTLE_CORNERS := tt ss_hot
 MODEL_PNGS    := doc/plots/cisvel_model_start.png doc/plots/cisvel_model_supply.png \
                  doc/plots/cisvel_model_settle.png
+
+# settle bench runs of long/cisvel_long.toml, one folder per corner
+SETTLE_LONG   ?= build/long/settle_%/spec/settle/%/settle_table
+SETTLE_TABLES  = $(foreach corner,$(SETTLE_CORNERS),$(subst %,$(corner),$(SETTLE_LONG)))
+SETTLE_PAIRS   = $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(call model_run,$(corner)),$(subst %,$(corner),$(SETTLE_LONG)))
 
 # The startlong run raises EN 100 ns into its record.
 STARTLONG_RECORD ?= build/long/startlong_tt/spec/startlong/tt/startlong_record
 STARTLONG_EN_US  := 0.1
 
-.PHONY: plots plots-model plots-signoff plots-startlong
+.PHONY: plots plots-model plots-signoff plots-startlong plots-settling
 
 plots: $(PLOT_PNGS)
 
@@ -80,14 +87,21 @@ doc/plots/cisvel_model_start.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
 doc/plots/cisvel_model_supply.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
 	tclsh scripts/plot.tcl supply $@ 600 $(MODEL_PAIRS)
 
-doc/plots/cisvel_model_settle.png: $(SETTLE_CORNERS:%=$(SIGNOFF_SPEC)/model/%/model_record.txt) \
-                                   $(SETTLE_CORNERS:%=$(SIGNOFF_SPEC)/model/%/command.log) scripts/plot.tcl
-	tclsh scripts/plot.tcl settle $@ 600 $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(SIGNOFF_SPEC)/model/$(corner))
+doc/plots/cisvel_model_settle.png: $(foreach corner,$(SETTLE_CORNERS),$(call model_run,$(corner))/model_record.txt \
+                                       $(call model_run,$(corner))/command.log) scripts/plot.tcl
+	tclsh scripts/plot.tcl settle $@ 600 $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(call model_run,$(corner)))
+
+# the settle bench's transistor runs beside the model after RDY
+plots-settling: doc/plots/cisvel_settle_compare.png
+
+doc/plots/cisvel_settle_compare.png: $(SETTLE_TABLES) scripts/plot.tcl \
+                                     $(foreach corner,$(SETTLE_CORNERS),$(call model_run,$(corner))/model_record.txt)
+	tclsh scripts/plot.tcl settling $@ 400 $(SETTLE_PAIRS)
 
 # the transistor start from 5 nA at tt beside the model at tt
 plots-startlong: doc/plots/cisvel_start_compare_tt.png
 
-doc/plots/cisvel_start_compare_tt.png: $(SIGNOFF_SPEC)/model/tt/model_record.txt $(STARTLONG_RECORD) \
+doc/plots/cisvel_start_compare_tt.png: $(call model_run,tt)/model_record.txt $(STARTLONG_RECORD) \
                                        scripts/plot.tcl
-	tclsh scripts/plot.tcl compare $@ 500 $(SIGNOFF_SPEC)/model/tt/model_record.txt $(STARTLONG_RECORD) \
+	tclsh scripts/plot.tcl compare $@ 500 $(call model_run,tt)/model_record.txt $(STARTLONG_RECORD) \
 	    $(STARTLONG_EN_US)

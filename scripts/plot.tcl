@@ -584,13 +584,62 @@ proc plot::settle {png span_us arguments} {
              ylabel "error from the final frequency (ppm)" xrange [list 0 $span_us]]
 }
 
+# The settle bench's windows beside the model after RDY, each against its
+# own frequency at the time of the last window, with the 20 ppm band. Each
+# argument is CORNER=MODEL_RUN,SETTLE_TABLE.
+proc plot::settling {png span_us arguments} {
+    plot::span $span_us
+    set series {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner paths
+        if {![regexp {^([^,]+),([^,]+)$} $paths -> dir path]} {
+            error "expected CORNER=MODEL_RUN,SETTLE_TABLE: $corner=$paths"
+        }
+        set windows [plot::read_table $path {time_us frequency_hz ppm xi_mv}]
+        set last [lindex [plot::column $windows time_us] end]
+
+        # model record against its frequency the last window's time after RDY
+        set rdy [plot::log_figure [file join $dir command.log] rdy_us]
+        set table [plot::read_table [file join $dir model_record.txt]]
+        set times [lmap t [plot::column $table time] {expr {1e6 * $t - $rdy}}]
+        set reference {}
+        foreach after $times f [plot::column $table frequency] {
+            if {$after >= $last} { set reference $f; break }
+        }
+        if {$reference eq "" || $reference <= 0} { error "$dir: the record ends before $last us after RDY" }
+        set x {}
+        set y {}
+        foreach after $times f [plot::column $table frequency] {
+            if {$after < 0 || $after > $span_us} continue
+            lappend x $after
+            lappend y [expr {($f / $reference - 1.0) * 1e6}]
+        }
+        lappend series [dict create label "$corner, model" x $x y $y]
+
+        # The first window still holds the step of the preset, so it is left out.
+        set x {}
+        set y {}
+        foreach t [lrange [plot::column $windows time_us] 1 end] ppm [lrange [plot::column $windows ppm] 1 end] {
+            if {$t > $span_us} continue
+            lappend x $t
+            lappend y $ppm
+        }
+        lappend series [dict create label "$corner, circuit" x $x y $y]
+    }
+    plot::chart $png $series {{20 "+20 ppm"}} \
+        [list title "Clock frequency after RDY, model and transistors" \
+             xlabel "time from RDY or from the preset (us)" \
+             ylabel "error from the frequency at the last window (ppm)" xrange [list 0 $span_us]]
+}
+
 proc plot::main {arguments} {
     set usage "usage: plot.tcl frequency|rn PNG CORNER=TABLE ...\n\
         \       plot.tcl clock PNG WAVE VDD\n\
         \       plot.tcl model PREFIX CORNER=RECORD ...\n\
         \       plot.tcl start|supply PNG SPAN_US CORNER=RECORD ...\n\
         \       plot.tcl compare PNG SPAN_US MODEL_RECORD STARTLONG_RECORD EN_US\n\
-        \       plot.tcl settle PNG SPAN_US CORNER=MODEL_RUN ..."
+        \       plot.tcl settle PNG SPAN_US CORNER=MODEL_RUN ...\n\
+        \       plot.tcl settling PNG SPAN_US CORNER=MODEL_RUN,SETTLE_TABLE ..."
     if {[llength $arguments] < 3} { error $usage }
     set arguments [lassign $arguments kind target]
     switch -- $kind {
@@ -602,6 +651,7 @@ proc plot::main {arguments} {
         supply    { set written [plot::supply $target [lindex $arguments 0] [lrange $arguments 1 end]] }
         compare   { set written [plot::compare $target {*}$arguments] }
         settle    { set written [plot::settle $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        settling  { set written [plot::settling $target [lindex $arguments 0] [lrange $arguments 1 end]] }
         default   { error $usage }
     }
     foreach png $written { puts "plot: wrote $png ([file size $png] bytes)" }

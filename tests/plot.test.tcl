@@ -202,6 +202,10 @@ test settle-no-rdy {a model run whose log has no RDY time fails} -body {
     plot::settle [file join $::scratch settle.png] 10 [list tt=$dir]
 } -returnCodes error -match glob -result {*expected one line 'rdy_us = ...'}
 
+test settling-pair {a settling argument without its settle table fails} -body {
+    plot::settling [file join $::scratch settling.png] 10 [list tt=[file join $::scratch model_run]]
+} -returnCodes error -match glob -result {expected CORNER=MODEL_RUN,SETTLE_TABLE*}
+
 test main-garbled {the frequency plot of a damaged table fails} -body {
     plot::main [list frequency [file join $::scratch garbled.png] \
                     tt=[file join $cases plot_garbled.csv]]

@@ -64,8 +64,14 @@ note). The table below compares the settling after RDY.
 | ss_hot | 65.9 us   | 60 us       | +10%       |
 
 Against its own final frequency the model settles 128.0 us after RDY at tt and
-66.0 us at ss_hot, for start-up at 384.8 us and 392.6 us. The model's drift
-from RDY to 385 us later is 29.3 ppm at tt against 34.9 ppm on transistors.
+66.0 us at ss_hot, for start-up at 384.8 us and 392.6 us. Fifteen microseconds after RDY the model's
+clock stands 29.3 ppm above its frequency 385 us after RDY at tt, against
+34.9 ppm on transistors.
+The model's clock frequency steps by up to about 7 ppm where the XO amplitude
+crosses a point of the squarer's delay table, because the delay is
+interpolated linearly and the clock takes its rate of change. At ss_hot such a
+step, 66 us after RDY, decides the model's start-up instant. A smoother delay
+curve was not tried.
 Up to about 300 mV the two envelopes stay within 6 mV of each other at equal
 times after RDY. Above that the transistor figure carries the harmonics of the
 large swing and the two are no longer comparable.
