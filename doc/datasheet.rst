@@ -168,7 +168,7 @@ the analog top simulates the drawn bank from its capacitance-only extraction
 and the other cells from their schematics. The det, sq and por benches
 simulate their own block alone, from its schematic. The model rows run the
 real-number start-up model on parameters that the model bench takes from
-those simulations at the same corner. Runs M, L and R were made outside CI.
+those simulations at the same corner. Runs L and R were made outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -176,26 +176,12 @@ those simulations at the same corner. Runs M, L and R were made outside CI.
 
    * - Run
      - Command
-   * - C
-     - ``bash .ci/run`` on a clean clone of commit ce9fb28 with an empty
-       HOME. Its first configuration, ``signoff run signoff/cisvel.toml``,
-       ran every row at its corners and samples and the three planted faults,
-       and ended SIGNOFF FAIL. The model bench failed at ss_cold, because its
-       squarer block run went past the end of its level table (section 1 of
-       the note on model block runs that ran past their level tables), so startup and
-       model_fold have no ss_cold figure from this run and the fault
-       bias_mirror_ratio could not be judged. Every other row was measured.
-       Make stopped there, so signoff/cisvel_bank.toml was not run.
-   * - M
-     - ``signoff sim signoff/cisvel.toml model --corner CORNER --samples 0``
-       at ss_cold and tt, on the working tree of commit ce9fb28 with the level
-       tables held past the end of the run (section 2 of the same note). At tt
-       it repeats every figure of run C.
-   * - CI
-     - ``bash .ci/run`` on a clean clone of commit 86b8cee, whose
-       ``signoff run signoff/cisvel_bank.toml`` gave SIGNOFF PASS. The bank
-       rows, the bank's DRC and LVS and the layout fault come from it. The bank
-       has not changed since.
+   * - F
+     - ``bash .ci/run`` on a clean clone of commit a444623 with an empty
+       HOME: ``signoff run`` on signoff/cisvel.toml (every row at its corners
+       and samples, and the three planted faults) and on signoff/cisvel_bank.toml
+       (DRC, LVS, extraction, the bank rows and the layout fault). Both ended
+       SIGNOFF PASS.
    * - L
      - ``signoff sim long/cisvel_long.toml startlong --corner tt --samples 0
        --out build/long/startlong_tt``, the whole macro on transistors from
@@ -223,157 +209,157 @@ The worst figure is over the row's corners and samples.
      - 584.0 ohm
      - 474.4 ohm
      - ss_hot
-     - C, extracted bank
+     - F, extracted bank
    * - rn_nom
      - at least 60 ohm
      - 189.7 ohm
      - 139.2 ohm
      - ss_hot
-     - C, extracted bank
+     - F, extracted bank
    * - startup
      - at most 500 us
      - 384.8 us
      - 392.6 us
      - ss_hot
-     - C, M at ss_cold, model
+     - F, model
    * - energy
      - at most 100 nJ
      - 62.61 nJ
      - 62.61 nJ
      - tt
-     - C, model
+     - F, model
    * - tau_agree
      - at most 15%
      - 0.38%
      - 0.41%
      - ss_cold
-     - C, model against transistors, extracted bank
+     - F, model against transistors, extracted bank
    * - idd
      - at most 230 uA
      - 123.7 uA
      - 123.7 uA
      - tt
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - trim_plus
      - at least 50 ppm
      - 418.4 ppm
      - 415.7 ppm
      - tt, sample 16 of 20
-     - C, extracted bank
+     - F, extracted bank
    * - trim_minus
      - at least 50 ppm
      - 82.2 ppm
      - 82.0 ppm
      - tt, sample 16 of 20
-     - C, extracted bank
+     - F, extracted bank
    * - trim_step
      - at most 7 ppm
      - 6.12 ppm
      - 6.18 ppm
      - tt, sample 14 of 20
-     - C, extracted bank
+     - F, extracted bank
    * - trim_monotonic
      - 0 reversals
      - 0
      - 0
      - tt, 20 samples
-     - C, extracted bank
+     - F, extracted bank
    * - trim_proc
      - at most 1 ppm
      - 0 ppm
      - 0 ppm
      - tt, 10 samples
-     - C, extracted bank
+     - F, extracted bank
    * - loop_cycles
      - at most 450
      - 342.0 cycles
      - 358.5 cycles
      - ss_cold
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - loop_rails
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - loop_cycles_mc
      - at most 450
      - 342.0 cycles
      - 349.2 cycles
      - tt, sample 6 of 8
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - loop_rails_mc
      - at most 10% of VDD
      - 0%
      - 0%
      - tt, 8 samples
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - function_tt
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - core_pm
      - at least 45 deg
      - 88.2 deg
      - 88.2 deg
      - tt
-     - C, extracted bank
+     - F, extracted bank
    * - squarer_pm
      - at least 45 deg
      - 68.2 deg
      - 63.1 deg
      - ss_hot
-     - C, extracted bank
+     - F, extracted bank
    * - core_wake
      - at most 20 us
      - 2.01 us
      - 3.24 us
      - ss_cold
-     - C, extracted bank
+     - F, extracted bank
    * - squarer_wake
      - at most 20 us
      - 1.31 us
      - 2.32 us
      - ss_cold
-     - C, extracted bank
+     - F, extracted bank
    * - logic_bench
      - 0 failed checks
      - 0 of 166
      - 0 of 166
      - no corner
-     - C, RTL around the model, Icarus
+     - F, RTL around the model, Icarus
    * - logic_reset
      - 0 unknown outputs
      - 0
      - 0
      - no corner
-     - C, kit-cell netlist, Icarus
+     - F, kit-cell netlist, Icarus
    * - flow_drc
      - 0 violations
      -
      - 0
      - routed once
-     - C, routed loop logic
+     - F, routed loop logic
    * - flow_setup
      - at least 0 ns
      -
      - 24.37 ns
      - slow library corner
-     - C, routed loop logic
+     - F, routed loop logic
    * - flow_hold
      - at least 0 ns
      -
      - 0.123 ns
      - fast library corner
-     - C, routed loop logic
+     - F, routed loop logic
    * - phase_noise (stretch)
      - at most -135 dBc/Hz
      - -146.8 dBc/Hz
      - -146.8 dBc/Hz
      - tt
-     - C, estimate from .noise, extracted bank
+     - F, estimate from .noise, extracted bank
 
 The project adds the rows below to the specification's.
 
@@ -392,132 +378,129 @@ The project adds the rows below to the specification's.
      - 116.4 mV
      - 111.8 and 127.9 mV
      - ff_hot, ss_hot
-     - C, schematic
+     - F, schematic
    * - macro_trip
      - 102 to 138 mV
      - 122.0 mV
      - 105.2 and 131.0 mV
      - ff_hot, ss_hot
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - macro_trip_mc
      - 102 to 138 mV
      - 122.0 mV
      - 104.9 and 123.7 mV
      - tt, samples 6 and 2 of 8
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - squarer_swing
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - C, schematic
+     - F, schematic
    * - steady_amplitude
      - at least 197 mV
      - 335.0 mV
      - 303.2 mV
      - ss_cold
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - trim_minus_corners
      - at least 50 ppm
      - 82.2 ppm
      - 62.0 ppm
      - ff_hot
-     - C, extracted bank
+     - F, extracted bank
    * - trim_step_corners
      - at most 7 ppm
      - 6.12 ppm
      - 6.92 ppm
      - ss_cold
-     - C, extracted bank
+     - F, extracted bank
    * - trim_proc_corners
      - at most 1 ppm
      - 0 ppm
      - 0 ppm
      - every corner
-     - C, extracted bank
+     - F, extracted bank
    * - trim_rule
      - at most 2 ppm
      - 0.113 ppm
      - 0.113 ppm
      - tt
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - kick_plate
      - at least -0.6 V
      - -0.428 V
      - -0.512 V
      - ss_cold
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - kick_junction
      - at most 10 nA
      - 0.004 nA
      - 0.82 nA
      - ss_hot
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - restart_code
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - restart_error
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - C, transistors, extracted bank
+     - F, transistors, extracted bank
    * - sleep_current
      - at most 1 uA
      - 0.156 uA
      - 0.346 uA
      - ff_hot
-     - C, analog top, extracted bank
+     - F, analog top, extracted bank
    * - por_trip
      - 0.8 to 1.0 V
      - 0.897 V
      - 0.880 and 0.908 V
      - ff_hot, ss_hot
-     - C, schematic
+     - F, schematic
    * - por_hold
      - at most 1.05 V
      - 0.763 V
      - 0.787 V
      - ss_cold
-     - C, schematic
+     - F, schematic
    * - por_static
      - at most 1 uA
      - 0.154 uA
      - 0.275 uA
      - ff_hot
-     - C, schematic
+     - F, schematic
    * - model_fold
      - -5 to +5%
      - +0.13%
      - +1.01%
      - ff_hot
-     - C, M at ss_cold, model against transistors, extracted bank
+     - F, model against transistors, extracted bank
    * - bank_step
      - 185 to 238.5 fF
      -
      - 194.0 and 237.9 fF
      - ff_hot, ss_hot
-     - CI, extracted layout
+     - F, extracted layout
    * - bank_off
      - at most 10 fF
      -
      - 7.19 fF
      - ss_hot
-     - CI, extracted layout
+     - F, extracted layout
 
 The flow rows have no typical figure, because the flow runs once and reports
 the logic library's slow corner (1.08 V, 125 C) and fast corner (1.32 V,
--40 C). The bank rows have none because the CI run reports only their range.
+-40 C). The bank rows have none because the run reports only their range.
 The kick rows do not run at ff_hot, where the clamp is shallowest.
 
 The sign-off plants the faults in the table below, each as a patch, and
-requires the named row or check to fail with it. Run C caught
-det_offset_short and logic_prescaler. It could not judge bias_mirror_ratio,
-although startup failed with that fault, because startup gave no value at
-ss_cold without it. Run CI caught layout_plate_open.
+requires the named row or check to fail with it. Run F caught all four.
 
 .. list-table::
    :header-rows: 1
@@ -530,20 +513,20 @@ ss_cold without it. Run CI caught layout_plate_open.
    * - det_offset_short
      - detector reference rppd drawn a tenth of its length
      - det_trip
-     - 84.9 to 101.9 mV, every corner outside (run C)
+     - 84.9 to 101.9 mV, every corner outside (run F)
    * - logic_prescaler
      - prescaler reloads 1 after a slot, so the loop steps every 7 cycles
      - logic_bench
-     - 35 failed checks (run C)
+     - 35 failed checks (run F)
    * - bias_mirror_ratio
      - bias PMOS diode drawn 10 um wide, so the core runs at 40% of its
        current
      - startup
-     - 468.1 to 648.2 us, two corners outside (run C, not judged)
+     - 468.1 to 648.2 us, ss_hot and ff_hot outside (run F)
    * - layout_plate_open
      - bank via stack stops one level short, so no Via4 is drawn
      - LVS of the bank
-     - port VSS lacks two bottom plates (run CI)
+     - port VSS lacks two bottom plates (run F)
 
 5. Start-up
 ===========
@@ -580,7 +563,7 @@ the note on the settled frequency in the start-up model). The correction is
 zero at the trip amplitude, where the fold holds within about 1 ppm, runs on
 straight lines between the three points and is held beyond the last. The
 table below gives the corrections (third_correction_ppm,
-twothirds_correction_ppm and settled_correction_ppm, run C, M at ss_cold,
+twothirds_correction_ppm and settled_correction_ppm, run F,
 model).
 
 .. list-table::
@@ -626,7 +609,7 @@ during the ramp would add under 0.6 nJ.
 Start-up is the time from EN to the last 0.1 us sample outside 20 ppm of the
 final frequency, with the bank at TRIM and the envelope settled. The energy
 is VDD times the charge drawn from EN to that instant. The table below gives
-the model's figures at each corner with TRIM at 41 (run C, M at ss_cold,
+the model's figures at each corner with TRIM at 41 (run F,
 model).
 
 .. list-table::
@@ -675,7 +658,7 @@ on a log scale and the bank code against time at every corner.
 .. figure:: plots/cisvel_model_start.png
    :alt: XI amplitude on a log scale and bank code against time from EN, model, four corners
 
-   Start-up envelope and bank code, run C (run M at ss_cold), model.
+   Start-up envelope and bank code, run F, model.
 
 The envelope grows exponentially at code 0 until DET, and RDY follows DET
 by 33.4 us at tt and 47.0 us at ss_hot. The clock comes within 20 ppm of its
@@ -686,7 +669,7 @@ ss_hot, as the figure below shows.
    :alt: clock frequency error from the final frequency against time from RDY, model, tt and ss_hot
 
    Clock frequency after RDY against the final frequency, with the 20 ppm
-   band, run C, model.
+   band, run F, model.
 
 The steps in these curves fall where XO crosses a point of the squarer's
 delay table, at which the slope of the delay against amplitude changes. At ss_hot the clock enters the band at such a step, and at tt
@@ -699,7 +682,7 @@ The agree bench runs the analog top on transistors at code 0 for 400 cycles
 from about 5.2 mV on XI and fits the envelope's time constant over 389 of
 them. The model's time constant at the same corner is
 ``2 Lm / (|RN| - Rm)``. The table below compares them (row tau_agree,
-run C).
+run F).
 
 .. list-table::
    :header-rows: 1
@@ -739,7 +722,7 @@ run C).
 The model bench checks the folded compression against transients of the
 analog top at code 0 and the nominal code at the trip amplitude, and at the
 nominal code at its settled amplitude, which also set the corrections of
-section 5.1. The table below gives the errors of RN (run C, M at ss_cold). The nominal code at the trip is the row model_fold.
+section 5.1. The table below gives the errors of RN (run F). The nominal code at the trip is the row model_fold.
 
 .. list-table::
    :header-rows: 1
@@ -784,14 +767,14 @@ steps of 4. In run L RDY rose 245.9 us after EN, 10.9 us before the model's
 envelopes grow at the same rate, and the transistors are about 7 us ahead
 already at 1 mV (114.4 against 122.0 us), so the difference arises in the
 first microseconds after EN, while XI settles to its bias point. At 448 us
-the XI amplitude is 308.9 mV on transistors and 303.8 mV in the model (run C). The
+the XI amplitude is 308.9 mV on transistors and 303.8 mV in the model (run F). The
 record holds no frequency, so run L gives no start-up time by the 20 ppm
 criterion.
 
 .. figure:: plots/cisvel_start_compare_tt.png
    :alt: XI amplitude on a log scale and bank code against time from EN at tt, model and transistors
 
-   Start-up from 5 nA at tt, run C (model) and run L (transistors with the
+   Start-up from 5 nA at tt, run F (model) and run L (transistors with the
    extracted bank).
 
 5.4 Start from a preset arm
@@ -801,7 +784,7 @@ The start bench runs the whole macro on transistors, with the loop logic in
 Icarus, from EN at tt with TRIM at 41. The crystal's motional arm is preset to
 90% of the motional current that holds the detector's trip at code 0, so
 that the loop still needs growth to start stepping, and the run ends when RDY
-rises. In run C the detector tripped at 121.96 mV on XI, the preset was
+rises. In run F the detector tripped at 121.96 mV on XI, the preset was
 184.89 uA peak, and RDY rose 33.06 us after EN with the bank at code 41 (row
 function_tt). The bench keeps CLK and RDY only. The figure below shows the
 highest and lowest CLK level in each oscillator cycle, and RDY, from that run.
@@ -809,13 +792,13 @@ highest and lowest CLK level in each oscillator cycle, and RDY, from that run.
 .. figure:: plots/cisvel_start_tt.png
    :alt: CLK high and low levels per cycle and RDY against time, start bench at tt
 
-   Start-up from a preset arm at tt, run C, transistors with the extracted
+   Start-up from a preset arm at tt, run F, transistors with the extracted
    bank.
 
 The loop run starts with the arm preset to the motional current that holds
 the detection threshold at the nominal code. It reaches the nominal code in
 342.0 oscillator cycles at tt and 358.5 cycles at ss_cold, the slowest corner
-(run C), with every clock cycle at its rails.
+(run F), with every clock cycle at its rails.
 
 5.5 Settling after RDY on transistors
 -------------------------------------
@@ -831,7 +814,7 @@ run, which holds the step of the preset, is left out.
 .. figure:: plots/cisvel_settle_compare.png
    :alt: clock frequency error against the frequency 385 us on, against time after RDY or the preset, model and transistors at tt and ss_hot
 
-   Clock frequency after RDY, run C (model) and runs R (transistors with the
+   Clock frequency after RDY, run F (model) and runs R (transistors with the
    extracted bank), with the 20 ppm line.
 
 Measured in this way, the clock is within 20 ppm from 150 us on at tt and
@@ -855,7 +838,7 @@ from 24.000 MHz at every corner, with the +-50 ppm window around 24.000 MHz.
 .. figure:: plots/cisvel_frequency.png
    :alt: frequency error from 24.000 MHz against bank code at four corners
 
-   Frequency against bank code, run C, extracted bank.
+   Frequency against bank code, run F, extracted bank.
 
 The table below gives the figures of the same runs. The range and step are
 taken around the code nearest 24.000 MHz.
@@ -905,7 +888,7 @@ of the core's large signal, which is taken on straight lines in code between
 them (section 11). The trimrule bench checks the rule against settled
 transients of the analog top at codes 10 and 60, with the arm preset and
 zero growth over the last 100 of 300 cycles. The table below gives its
-figures at tt (row trim_rule, run C, transistors, extracted bank), as errors
+figures at tt (row trim_rule, run F, transistors, extracted bank), as errors
 from 24.000 MHz.
 
 .. list-table::
@@ -947,7 +930,7 @@ limits at code 0 and at the nominal code.
 .. figure:: plots/cisvel_rn.png
    :alt: negative resistance against bank code at four corners
 
-   Negative resistance against bank code, run C, extracted bank.
+   Negative resistance against bank code, run F, extracted bank.
 
 The table below gives the figures at code 0, at the nominal code 41 and at
 code 63.
@@ -980,10 +963,10 @@ code 63.
 8. Supply current
 =================
 
-The steady supply current is 123.7 uA at tt (row idd, run C). It is the sum
+The steady supply current is 123.7 uA at tt (row idd, run F). It is the sum
 of the analog top oscillating at the nominal code with DETEN low and of the
 loop logic as kit cells idling after RDY, whose clock is gated. The table
-below splits it and adds the figures of single blocks, all from run C at tt.
+below splits it and adds the figures of single blocks, all from run F at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1022,11 +1005,11 @@ transistors with the logic.
 .. figure:: plots/cisvel_model_supply.png
    :alt: supply current against time from EN, model, four corners
 
-   Supply current during start-up, run C (run M at ss_cold), model without
+   Supply current during start-up, run F, model without
    the loop logic.
 
 With EN low the analog top draws at most 0.346 uA, at ff_hot (row
-sleep_current, run C). That figure leaves out the loop logic.
+sleep_current, run F). That figure leaves out the loop logic.
 
 9. Phase noise
 ==============
@@ -1040,7 +1023,7 @@ referred to XO, with the squarer self-biased at its switching point and
 loaded by one standard-cell input. The last two, referred to the steady
 swing, form the floor.
 The steady amplitude is taken as XO's DC less 50 mV. The table below gives
-the terms of run C at tt.
+the terms of run F at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1082,7 +1065,7 @@ The bank is the drawn block. It is placed as a common-centroid array of 14 by
 and the two units of each code point-symmetric about the centre. Each switch
 sits under its own unit with its own substrate tap. The cell is 392.0 by
 209.3 um. It has no DRC error in the kit's deck and matches its schematic in
-LVS, 254 devices and 67 ports (run CI, signoff/cisvel_bank.toml). The figure
+LVS, 254 devices and 67 ports (run F, signoff/cisvel_bank.toml). The figure
 below shows its metal stack.
 
 .. figure:: plots/cisvel_bank_layout.png
@@ -1103,7 +1086,7 @@ step schedule at every edge, the clock gating after RDY, and the clearing of
 the outputs by EN and PORB. The other three run the RTL around the start-up
 model, on the committed tt parameter set, with TRIM at 41, 63 and 0, and
 check that code, RDY and DETEN follow DET at every edge and that the loop
-clock stops after RDY. In run C it made 166 checks with no failure, and RDY
+clock stops after RDY. In run F it made 166 checks with no failure, and RDY
 rose 256.78 us after EN in the ramp to 41 (row logic_bench).
 
 The reset test simulates the synthesised netlist of kit cells in six copies,
@@ -1115,7 +1098,7 @@ is unknown (row logic_reset).
 The flow maps each clock gate to the kit's integrated gate cell
 (sg13g2_lgcp_1, two in the routed netlist) and builds the clock trees with
 50 um between buffers. The clock is 41.667 ns with a 5% derate. The table
-below gives the routed logic's figures (run C).
+below gives the routed logic's figures (run F).
 
 .. list-table::
    :header-rows: 1
@@ -1177,7 +1160,7 @@ solve with the table's added load, which is taken at tt, trims from the
 nominal code alone and prints the chosen code's error less the best code's.
 At each corner it trims crystals at -30, 0 and +30 ppm, and at tt it trims
 10 mismatch samples, each with a crystal offset drawn from its seed. The
-table below gives the codes chosen at the corners (run C, extracted bank).
+table below gives the codes chosen at the corners (run F, extracted bank).
 
 .. list-table::
    :header-rows: 1
@@ -1218,9 +1201,6 @@ trim_proc is 0 ppm.
 
 The sign-off's pending list holds the items below.
 
-* This datasheet and its curves (start-up, frequency against code, RN
-  against code, supply current over the start-up, layout) are listed as not
-  yet written.
 * The sleep current leaves out the loop logic. As kit cells on VDD the logic
   alone leaks 0.044 uA at tt, 0.034 uA at ss_hot and 2.28 uA at ff_hot
   (operating point and a run from a supply ramp, scratch bench, schematic),

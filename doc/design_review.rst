@@ -192,5 +192,5 @@ not from reading.
    * - L9
      - The start bench stops at RDY, but start-up ends when the clock stays within 20 ppm of the settled frequency, and at the nominal code the envelope still grows slowly after RDY while the clock drifts
      - serious
-     - the model carries the frequency against amplitude at the nominal code (the fold, corrected to a settled transient of the analog top, and the squarer's delay against amplitude) and measures start-up to the settled frequency; the worst corner keeps 21.5% margin to 500 us (392.6 us at ss_hot), so no design change was made
+     - the model carries the frequency against amplitude at the nominal code (the fold, corrected to a settled transient of the analog top, and the squarer's delay against amplitude) and measures start-up to the settled frequency; by the model the worst corner keeps 21.5% margin to 500 us (392.6 us at ss_hot), but the long transistor runs leave less at tt (about 13% if the final frequency lies where a continuation of their last windows puts it); no design change was made and the margin stays listed
      - row startup at every corner; the settle bench at tt and ss_hot (long runs, doc/notes)

@@ -65,44 +65,59 @@ Production trim is `trim::code` in `trim/cisvel_trim.tcl`. It takes the
 frequency measured at the nominal code after RDY and the generated table
 `trim/cisvel_trim_table.csv` (`make trim-table`, extracted bank at typical),
 and returns TRIM. The table takes each code's frequency at the core gm that
-makes the circuit present -Rm to the motional arm.
+makes the circuit present -Rm to the motional arm, with the large-signal load
+of the settled swing added from drive runs at codes 0, 10 and 60.
+
+The start-up model is `model/cisvel_model.sv`, a real-number SystemVerilog
+model run in Icarus around the unchanged loop RTL. Its parameters come from
+block runs at the same corner (scripts/model_params.tcl). The datasheet,
+`doc/datasheet.rst`, gives every figure with its run and its curves.
 
 ## 3. Results
 
 The table below gives the figures of the specification's rows. They come from
-`bash .ci/run` on a clean clone of commit 86b8cee, which ended SIGNOFF OPEN for
-`signoff/cisvel.toml` and SIGNOFF PASS for `signoff/cisvel_bank.toml`. Every
-bench simulates the drawn bank from its extraction and the other cells from
-their schematics, so a row whose figure depends on the bank (rn, trim, loop,
-kick) is on the extracted bank.
+`bash .ci/run` on a clean clone of commit a444623 with an empty HOME, which
+ended SIGNOFF PASS for both `signoff/cisvel.toml` and `signoff/cisvel_bank.toml`.
+Every bench simulates the drawn bank from its extraction and the other cells
+from their schematics, so a row whose figure depends on the bank (rn, trim,
+loop, kick, model, agree) is on the extracted bank.
 
-| Row             | Limit            | Worst figure        | Where             | Status      |
+| Row             | Limit            | Worst figure        | Where             | Source      |
 |-----------------|------------------|---------------------|-------------------|-------------|
-| rn_min          | at least 400 ohm | 474.4 ohm           | ss_hot            | met         |
-| rn_nom          | at least 60 ohm  | 139.2 ohm           | ss_hot            | met         |
-| trim_plus       | at least 50 ppm  | 415.7 ppm           | tt, 20 samples    | met         |
-| trim_minus      | at least 50 ppm  | 82.0 ppm            | tt, 20 samples    | met         |
-| trim_step       | at most 7 ppm    | 6.18 ppm            | tt, 20 samples    | met         |
-| trim_monotonic  | 0 reversals      | 0                   | tt, 20 samples    | met         |
-| trim_proc       | at most 1 ppm    | 0 ppm, by the settled-gm rule | tt, 10 samples | met  |
-| loop_cycles     | at most 450      | 358.5 cycles        | ss_cold           | met         |
-| loop_rails      | at most 10% VDD  | 0%                  | every corner      | met         |
-| loop_cycles_mc  | at most 450      | 349.2 cycles        | tt, 8 samples     | met         |
-| loop_rails_mc   | at most 10% VDD  | 0%                  | tt, 8 samples     | met         |
-| function_tt     | 0 codes          | 0                   | tt                | met         |
-| core_pm         | at least 45 deg  | 88.2 deg            | tt                | met         |
-| squarer_pm      | at least 45 deg  | 63.1 deg            | ss_hot            | met         |
-| core_wake       | at most 20 us    | 3.24 us             | ss_cold           | met         |
-| squarer_wake    | at most 20 us    | 2.32 us             | ss_cold           | met         |
-| phase_noise     | -135 dBc/Hz (stretch) | -162.5 dBc/Hz, estimate from .noise | tt | met   |
-| idd             | at most 230 uA   | 123.7 uA            | tt                | met         |
-| startup, energy, tau_agree | | model and agree benches not built | | pending |
-| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | logic bench and flow not built | | pending |
+| rn_min          | at least 400 ohm | 474.4 ohm           | ss_hot            | transistors |
+| rn_nom          | at least 60 ohm  | 139.2 ohm           | ss_hot            | transistors |
+| startup         | at most 500 us   | 392.6 us            | ss_hot            | model       |
+| energy          | at most 100 nJ   | 62.6 nJ             | tt                | model       |
+| tau_agree       | at most 15%      | 0.41%               | ss_cold           | model and transistors |
+| idd             | at most 230 uA   | 123.7 uA            | tt                | transistors |
+| trim_plus       | at least 50 ppm  | 415.7 ppm           | tt, 20 samples    | transistors |
+| trim_minus      | at least 50 ppm  | 82.0 ppm            | tt, 20 samples    | transistors |
+| trim_step       | at most 7 ppm    | 6.18 ppm            | tt, 20 samples    | transistors |
+| trim_monotonic  | 0 reversals      | 0                   | tt, 20 samples    | transistors |
+| trim_proc       | at most 1 ppm    | 0 ppm               | tt, 10 samples    | transistors |
+| loop_cycles     | at most 450      | 358.5 cycles        | ss_cold           | transistors |
+| loop_rails      | at most 10% VDD  | 0%                  | every corner      | transistors |
+| loop_cycles_mc  | at most 450      | 349.2 cycles        | tt, 8 samples     | transistors |
+| loop_rails_mc   | at most 10% VDD  | 0%                  | tt, 8 samples     | transistors |
+| function_tt     | 0 codes          | 0                   | tt                | transistors |
+| core_pm         | at least 45 deg  | 88.2 deg            | tt                | transistors |
+| squarer_pm      | at least 45 deg  | 63.1 deg            | ss_hot            | transistors |
+| core_wake       | at most 20 us    | 3.24 us             | ss_cold           | transistors |
+| squarer_wake    | at most 20 us    | 2.32 us             | ss_cold           | transistors |
+| logic_bench     | 0 failures       | 0 of 166 checks     | Icarus            | RTL and model |
+| logic_reset     | 0 unknown        | 0                   | Icarus            | gate netlist |
+| flow_drc        | 0 violations     | 0                   | slow and fast     | routed logic |
+| flow_setup      | at least 0 ns    | 24.37 ns            | slow              | routed logic |
+| flow_hold       | at least 0 ns    | 0.123 ns            | fast              | routed logic |
+| phase_noise     | -135 dBc/Hz (stretch) | -146.8 dBc/Hz  | tt                | estimate from .noise |
 
-trim_proc is met in the terms of the settled-gm rule, from which both the
-table and the bench's per-code frequencies are taken. Settled transients do
-not follow that rule (project row trim_rule below), so a trim of a real part
-would miss by more.
+The model's start-up runs from 5 nA of motional current to the last instant
+the clock is outside 20 ppm of its settled frequency with TRIM at 41:
+384.8 us at tt, 308.3 us at ss_cold, 392.6 us at ss_hot and 383.3 us at
+ff_hot. Long transistor runs outside CI (`make settle startlong`, doc/notes)
+put RDY at 245.9 us at tt against 256.8 us in the model, and show the clock
+settling more slowly after RDY than the model at tt (150 us against 116 us to
+a common reference), so the start-up margin is kept on the pending list.
 
 The project adds rows of its own, taken from the design review and the plan.
 
@@ -114,13 +129,14 @@ The project adds rows of its own, taken from the design review and the plan.
 | macro_trip_mc      | 102 to 138 mV      | 104.9 to 123.7 mV | tt, 8 samples | met |
 | trim_minus_corners | at least 50 ppm    | 62.0 ppm     | ff_hot  | met    |
 | trim_step_corners  | at most 7 ppm      | 6.92 ppm     | ss_cold | met    |
-| trim_proc_corners  | at most 1 ppm      | 0 ppm, by the settled-gm rule | every corner | met |
-| trim_rule          | at most 2 ppm      | 51.3 ppm     | tt      | pending |
+| trim_proc_corners  | at most 1 ppm      | 0 ppm        | every corner | met |
+| trim_rule          | at most 2 ppm      | 0.113 ppm    | tt      | met    |
+| model_fold         | -5 to 5%           | 1.01%        | ff_hot  | met    |
 | kick_plate         | at least -0.6 V    | -0.512 V     | ss_cold | met    |
 | kick_junction      | at most 10 nA      | 0.82 nA      | ss_hot  | met    |
 | restart_code       | 0 codes            | 0            | tt      | met    |
 | restart_error      | 0 codes            | 0            | tt      | met    |
-| steady_amplitude   | at least 197 mV    | 306 mV       | ss_cold | met    |
+| steady_amplitude   | at least 197 mV    | 303 mV       | ss_cold | met    |
 | squarer_swing      | at most 10% VDD    | 0% at 34 mV  | every corner | met |
 | por_trip           | 0.8 to 1.0 V       | 0.880 to 0.908 V | ff_hot, ss_hot | met |
 | por_hold           | at most 1.05 V     | 0.787 V      | ss_cold | met    |
@@ -131,26 +147,25 @@ The project adds rows of its own, taken from the design review and the plan.
 The last two rows are those of `signoff/cisvel_bank.toml`, the bank alone on its
 extraction, from the same CI run. That configuration also passed DRC (no error
 in the kit's deck), LVS (a unique match) and its planted layout fault, which
-LVS caught.
+LVS caught. The planted faults of `signoff/cisvel.toml` were all caught: the
+detector's reference resistor drawn a tenth of its length (det_trip), the bias
+diode drawn 10 um wide so that the core runs at 40% of its current (the
+model's startup, 468.1 to 648.2 us, over 500 us at ss_hot and ff_hot), and a 7-cycle
+prescaler slot (logic_bench).
 
 The loop rows count oscillator cycles as the time from EN to the nominal code
-over the median clock period (342.0 at tt, against 338 clock edges). The
-macro's own trip, which the loop bench finds before each run, is held to the
-same window as det_trip. A third of its lowest sampled value (104.9 mV) is
-above the 34 mV at which squarer_swing is shown, and its highest (123.7 mV)
-is 40% of the lowest steady amplitude. The kick rows run at tt, ss_cold
-and ss_hot (doc/notes). The sleep figure leaves out the loop logic, whose
-leakage as kit cells read 2.96 uA at ff_hot in an earlier run (sleep_logic,
-pending). The supply current adds two runs: the analog top oscillating at the
-nominal code with DETEN low, and the logic as kit cells idle after RDY. The
-phase-noise figure is an estimate from .noise (the series noise of the circuit
-through the arm, plus XO's own noise as a floor), not a periodic noise
-analysis.
+over the median clock period. The macro's own trip, which the loop bench finds
+before each run, is held to the same window as det_trip. The sleep figure
+leaves out the loop logic, whose leakage as kit cells is 2.28 uA at ff_hot
+(sleep_logic, pending). The phase-noise figure is an estimate from .noise
+(the series noise of the circuit through the arm, plus XO's and the squarer's
+input noise as a floor), not a periodic noise analysis.
 
-Rows that are not met or not built yet are listed in `signoff/pending` with
-their reasons. Besides the rows above, it holds the detector's trip at the
-crossing of slow transistors with fast passives (94.4 mV, doc/notes), the
-planted circuit and logic faults, and the datasheet, which is not written yet.
+Three items stay open in `signoff/pending` with their reasons, none of them a
+row that the sign-off judges: the logic's sleep leakage, the detector's trip at
+the crossing of slow transistors with fast passives (94.4 mV), and the
+start-up margin that the long transistor runs leave. Every row of the
+specification is built and met.
 
 ## 4. Sign-off
 
@@ -175,32 +190,50 @@ in `signoff/`):
 
     make test
 
-Regenerate the trim table from the extracted bank at typical (about three
-minutes):
+Regenerate the trim table from the extracted bank at typical (about eight
+minutes, two ngspice at once):
 
     make trim-table
 
+Run the model alone from the committed typical parameters, and the long
+transistor runs that CI does not make (the clock settling after RDY at tt and
+ss_hot, about two hours each, and the whole macro from 5 nA at tt):
+
+    make model-record
+    make settle startlong
+
+Redraw the datasheet's curves from the run folders of a sign-off run:
+
+    make plots-signoff
+
 ## 6. Bench run times
 
-The table below gives the wall time of one run of each bench.
+The table below gives the wall time of one run of each bench in the same CI
+run, taken from the times of each run folder's command and log files.
 
 | Bench    | Runs                         | Wall time of one run |
 |----------|------------------------------|----------------------|
-| start    | tt                           | 521 s                |
-| trimrule | tt                           | 482 s                |
-| current  | tt                           | 348 s                |
-| loop     | 4 corners and 8 samples      | 280 to 297 s         |
-| kick     | tt, ss_cold, ss_hot          | 252 to 254 s         |
-| steady   | 4 corners                    | 172 to 180 s         |
-| restart  | tt                           | 126 s                |
-| trimproc | 4 corners and 10 samples     | 63 to 95 s           |
-| det      | 4 corners                    | 67 to 81 s           |
-| sq       | 4 corners                    | 44 to 52 s           |
-| trim     | 4 corners and 20 samples     | 40 to 46 s           |
-| wake     | 4 corners                    | 32 to 39 s           |
-| por      | 4 corners                    | 20 to 22 s           |
-| stab, rn, sleep, noise | 4 corners, noise at tt | 2 to 4 s  |
+| start    | tt                           | 698 s                |
+| trimrule | tt, two ngspice at once      | 587 s                |
+| current  | tt                           | 384 s                |
+| loop     | 4 corners and 8 samples      | 233 to 327 s         |
+| kick     | tt, ss_cold, ss_hot          | 313 to 319 s         |
+| model    | 4 corners                    | 239 to 248 s         |
+| steady   | 4 corners                    | 212 to 218 s         |
+| flow     | once, slow and fast corners  | 212 s                |
+| restart  | tt                           | 180 s                |
+| agree    | 4 corners                    | 164 to 176 s         |
+| trimproc | 4 corners and 10 samples     | 66 to 98 s           |
+| det      | 4 corners                    | 81 to 96 s           |
+| trim     | 4 corners and 20 samples     | 49 to 68 s           |
+| sq       | 4 corners                    | 57 to 62 s           |
+| wake     | 4 corners                    | 32 to 41 s           |
+| por      | 4 corners                    | 22 to 26 s           |
+| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 2 to 4 s |
 
-These times are from the same run, with eight runs sharing the eight cores.
-The `signoff run` stage of `signoff/cisvel.toml` took 1,278 s, that of
-`signoff/cisvel_bank.toml` 14 s, and the whole of `.ci/run` 21.5 minutes.
+Eight runs shared the eight cores. The spec stage of `signoff/cisvel.toml`
+took 1,655 s and its fault stage 442 s (each planted fault reruns its row at
+every corner, after a clean rerun), `signoff/cisvel_bank.toml` took about
+20 s, and the whole of `.ci/run` 35.3 minutes, over the 30-minute aim.  The
+run used 222 CPU-minutes in all, so eight cores cannot bring it under 30
+minutes without shorter benches.
