@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
-CELLS    := cisvel_bias cisvel_core cisvel_bank cisvel_det cisvel_sq cisvel_por
+CELLS    := cisvel_bias cisvel_alc cisvel_core cisvel_bank cisvel_det cisvel_sq cisvel_por
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'

@@ -11,15 +11,15 @@ C {iopin.sym} -40 -460 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -40 -430 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -40 -400 0 1 {name=p3 lab=XI}
 C {iopin.sym} -40 -370 0 1 {name=p4 lab=XO}
-C {ipin.sym} -40 -340 0 0 {name=p5 lab=PB}
+C {ipin.sym} -40 -340 0 0 {name=p5 lab=PC}
 
 T {current source} 0 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MSRC l=2u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=PB}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=PC}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=XO}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
-T {10 fingers of the bias diode: 100 uA; long L keeps its conductance near 2 uS} 40 -320 0 0 0.2 0.2 {}
+T {20 times the regulator's PC diode: 200 uA at XI = 0; long L keeps its conductance near 2 uS} 40 -320 0 0 0.2 0.2 {}
 
 T {gm device} 0 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MGM l=0.3u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
