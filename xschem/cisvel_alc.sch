@@ -221,11 +221,11 @@ C {sg13g2_pr/rhigh.sym} 2500 -40 0 0 {name=RL w=0.5u l=270u model=rhigh body=VSS
 C {lab_pin.sym} 2500 -70 0 0 {name=l141 sig_type=std_logic lab=VO2}
 C {lab_pin.sym} 2500 -10 0 0 {name=l142 sig_type=std_logic lab=VO1}
 T {800 kohm sets the gain near 10 and the output's DC at VO1} 2540 -55 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 80 0 0 {name=CO1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 80 0 0 {name=CO1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 50 0 0 {name=l143 sig_type=std_logic lab=VO1}
 C {lab_pin.sym} 2500 110 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {filter, about 0.1 us on each side} 2540 65 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 200 0 0 {name=CO2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {filter, about 0.2 us with RL} 2540 65 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 200 0 0 {name=CO2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 170 0 0 {name=l145 sig_type=std_logic lab=VO2}
 C {lab_pin.sym} 2500 230 0 0 {name=l146 sig_type=std_logic lab=VSS}
 T {CURRENT STEERING} 2960 -740 0 0 0.30 0.30 {}
