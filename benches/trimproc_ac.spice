@@ -12,11 +12,22 @@ rhold xcopy xhold 1g
 chold xhold 0 1
 gcancel 0 xo xi xhold 0
 
+* Direct Newton fails on this fixture at every code, so the operating point
+* goes straight to gmin stepping.
+.option noopiter
+
+* The code is set on the bank's line drivers by alter rather than by
+* alterparam, because the reset that alterparam needs reloads the whole
+* circuit, which took most of the run.
 .control
 let code = code_first
 while code <= code_last
-  alterparam code = $&code
-  reset
+  let line = 0
+  while line < 63
+    let level = vdd * (code gt line)
+    alter @v.xcode.vt{$&line}[dc] = $&level
+    let line = line + 1
+  end
   foreach step 0 1 2
     let gain = $step * gain_step
     alter gcancel gain = $&gain

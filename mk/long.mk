@@ -4,7 +4,7 @@
 
 LONG_CONFIG := long/cisvel_long.toml
 
-.PHONY: settle startlong
+.PHONY: settle startlong trimmid
 
 # clock settling after RDY, about two hours a corner
 settle: all
@@ -15,3 +15,8 @@ settle: all
 # whole macro from 5 nA of motional current at tt, about 100 minutes
 startlong: all
 	signoff sim $(LONG_CONFIG) startlong --corner tt --samples 0 --out build/long/startlong_tt
+
+# trim rule against settled transients at codes 33 and 50, inside the window
+# and between the anchors of the large-signal load, at tt; about 15 minutes
+trimmid: all
+	signoff sim $(LONG_CONFIG) trimmid --corner tt --samples 0 --out build/long/trimmid_tt

@@ -44,7 +44,8 @@ plots: $(PLOT_PNGS)
 
 # ---- bench runs -----------------------------------------------------------
 
-$(PLOT_DIR)/trim_%.csv: benches/trim.sp scripts/trim_post.tcl $(PLOT_INPUTS) | all
+$(PLOT_DIR)/trim_%.csv: scripts/trim_bench.tcl scripts/settled_gm.tcl benches/trimproc_ac.spice \
+                        $(PLOT_INPUTS) | all
 	@mkdir -p $(PLOT_DIR)
 	signoff sim signoff/cisvel.toml trim --corner $* --samples 0 --out $(PLOT_DIR)/trim_$*
 	cp $(PLOT_DIR)/trim_$*/spec/trim/$*/trim_table.csv $@

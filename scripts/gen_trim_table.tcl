@@ -69,8 +69,10 @@ set fs [expr {1.0 / (2 * $settled::pi * sqrt($settled::lm * $settled::cm))}]
 set target 24e6
 
 # AC rule of every code
-for {set code 0} {$code < 64} {incr code} {
-    dict set ac $code [lindex [settled::solve [dict get $coefficients $code]] 0]
+set code 0
+foreach point [settled::code_points $coefficients] {
+    dict set ac $code [lindex $point 0]
+    incr code
 }
 
 # large-signal load at the anchors

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] xtal.tcl]
+source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval settled {
     variable lm           $::xtal::lm
@@ -161,6 +162,34 @@ proc settled::solve {rows {lm ""} {cm ""} {rm ""} {gmax 0.1}} {
     return $found
 }
 
+# ---- every code -----------------------------------------------------------
+
+# Settled point {f g} of each code of a dict code -> coefficient rows, in
+# code order from 0, for a crystal of motional inductance lm.
+proc settled::code_points {coefficients {lm ""}} {
+    set points {}
+    set count [dict size $coefficients]
+    if {$count < 2} { error "need the coefficient rows of every code" }
+    for {set code 0} {$code < $count} {incr code} {
+        if {![dict exists $coefficients $code]} { error "no coefficient rows for code $code" }
+        lappend points [settled::solve [dict get $coefficients $code] $lm]
+    }
+    return $points
+}
+
+# Resonance {f rn} at the DC operating point, with the whole core gm, from
+# the impedance at g = 0 that the coefficient rows carry as a.
+proc settled::dc_point {rows} {
+    set table {}
+    foreach row $rows {
+        if {[llength $row] != 4 || [llength [lindex $row 1]] != 2} {
+            error "expected coefficient rows of f a b c: $row"
+        }
+        lappend table [concat [lindex $row 0] [lindex $row 1]]
+    }
+    xtal::arm_resonance $table
+}
+
 # ---- crystal offset -------------------------------------------------------
 
 # Motional inductance of a crystal whose series resonance moves by ppm, Cm kept.
@@ -211,8 +240,8 @@ proc settled::run_codes {name first last} {
 # Frequency and envelope growth of the arm current (column col of rows
 # {t ...}) over the whole cycles inside (t0, t1]. Trapezoidal integration
 # turns each step h into a rotation of 2 atan(w h / 2) rather than w h, so w
-# is solved from the steps actually taken. Returns {f growth}, growth being
-# d ln(Im)/dt in 1/s.
+# is solved from the steps actually taken. Returns {f growth noise}, growth
+# being d ln(Im)/dt in 1/s and noise its standard error from the fit.
 proc settled::tran_frequency {rows col t0 t1} {
     variable pi
     set rises {}
@@ -268,28 +297,31 @@ proc settled::tran_frequency {rows col t0 t1} {
     # Amplitude from each cycle's mean square rather than its sampled peak,
     # which is 0.05% rough at 100 steps a cycle.
     set n [llength $energies]
+    set points {}
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] energy $energies {
         set x [expr {0.5 * ($start + $stop) - $first}]
         set y [expr {0.5 * log($energy)}]
+        lappend points $x $y
         set sx [expr {$sx + $x}]
         set sy [expr {$sy + $y}]
         set sxx [expr {$sxx + $x * $x}]
         set sxy [expr {$sxy + $x * $y}]
     }
     set growth [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    list [expr {$w / (2.0 * $pi)}] $growth
+    set offset [expr {($sy - $growth * $sx) / $n}]
+    set residual 0.0
+    foreach {x y} $points {
+        set residual [expr {$residual + pow($y - $offset - $growth * $x, 2)}]
+    }
+    set noise [expr {sqrt($residual / ($n - 2) / ($sxx - $sx * $sx / $n))}]
+    list [expr {$w / (2.0 * $pi)}] $growth $noise
 }
 
-# Frequency at zero envelope growth between two runs {f growth} on either
-# side of the settled amplitude.
+# Frequency at zero envelope growth between two runs {f growth noise} on
+# either side of the settled amplitude.
 proc settled::zero_growth {first second} {
-    lassign $first f1 g1
-    lassign $second f2 g2
-    if {($g1 > 0) == ($g2 > 0)} {
-        error "the two presets do not bracket the settled amplitude: growth $g1 and $g2"
-    }
-    expr {$f1 + ($f2 - $f1) * $g1 / ($g1 - $g2)}
+    wave::zero_between $first $second
 }
 
 # ---- describing function --------------------------------------------------

@@ -69,9 +69,10 @@ foreach code $codes {
     foreach side {0 1} {
         set rows [xtal::read_table [file join $dir trimtran_${code}_$side] 4]
         set rows [lmap row $rows {list [lindex $row 0] [lindex $row 3]}]
-        lassign [settled::tran_frequency $rows 1 $t0 $t1] f growth
+        lassign [settled::tran_frequency $rows 1 $t0 $t1] f growth noise
         puts [format "growth_%d_%d = %.1f" $code $side $growth]
-        lappend points [list $f $growth]
+        puts [format "growth_noise_%d_%d = %.2f" $code $side $noise]
+        lappend points [list $f $growth $noise]
     }
     set f [settled::zero_growth {*}$points]
     dict set tran $code $f

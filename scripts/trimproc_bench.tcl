@@ -38,9 +38,10 @@ set worst ""
 foreach offset $offsets {
     set lm [settled::lm_offset $offset]
     set freqs {}
-    for {set code 0} {$code < 64} {incr code} {
-        set f [lindex [settled::solve [dict get $coefficients $code] $lm] 0]
-        lappend freqs [settled::large_frequency $f [settled::added_load $anchors $code] $lm]
+    set code 0
+    foreach point [settled::code_points $coefficients $lm] {
+        lappend freqs [settled::large_frequency [lindex $point 0] [settled::added_load $anchors $code] $lm]
+        incr code
     }
 
     set measured [lindex $freqs $nom]

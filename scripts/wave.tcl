@@ -2,7 +2,10 @@
 # wave.tcl  --  figures from transient waveforms
 # ---------------------------------------------------------------------------
 
-namespace eval wave {}
+namespace eval wave {
+    variable pi     3.14159265358979
+    variable period [expr {1.0 / 24e6}]
+}
 
 # Times where column col crosses level, rising (dir 1) or falling (dir -1).
 proc wave::crossings {rows col level dir} {
@@ -118,26 +121,67 @@ proc wave::mean_after {rows col t0} {
 }
 
 # Envelope growth rate (1/s) of column col, from the amplitude over the cycle
-# after t0 to the one before t1, with its mean amplitude: {rate amplitude}.
+# after t0 to the one before t1, with its mean amplitude and the rate's error
+# bound: {rate amplitude noise}. Each amplitude comes from sampled peaks, which
+# read low by up to 1 - cos(pi / n) at n points a cycle.
 proc wave::envelope_rate {rows col period t0 t1} {
+    variable pi
     set first [wave::amplitude $rows $col $t0 [expr {$t0 + $period}]]
     set last [wave::amplitude $rows $col [expr {$t1 - $period}] $t1]
-    set rate [expr {log($last / $first) / ($t1 - $t0 - $period)}]
-    return [list $rate [expr {0.5 * ($first + $last)}]]
+    set points 0
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t > $t0 && $t <= $t0 + $period} { incr points }
+    }
+    set span [expr {$t1 - $t0 - $period}]
+    set rate [expr {log($last / $first) / $span}]
+    set noise [expr {-log(cos($pi / $points)) / $span}]
+    return [list $rate [expr {0.5 * ($first + $last)}] $noise]
+}
+
+# The x at which the rate crosses zero between two points {x rate noise}, on
+# a straight line. Rates of one sign have no crossing, and rates that differ
+# by no more than their noise together leave it undefined.
+proc wave::zero_between {first second} {
+    foreach point [list $first $second] {
+        if {[llength $point] != 3} { error "expected a point of x, rate and noise: $point" }
+        foreach value $point {
+            if {![string is double -strict $value]} { error "not a number in the point: $point" }
+        }
+        if {[lindex $point 2] < 0} { error "a negative rate noise: $point" }
+    }
+    lassign $first x1 r1 e1
+    lassign $second x2 r2 e2
+    if {$r1 * $r2 > 0} { error "the growth rates $r1 and $r2 1/s do not bracket zero" }
+    if {abs($r1 - $r2) <= $e1 + $e2} {
+        error "the growth rates $r1 and $r2 1/s are flat within their noise of $e1 and $e2 1/s"
+    }
+    expr {$x1 + ($x2 - $x1) * $r1 / ($r1 - $r2)}
 }
 
 # Amplitude where the growth rate crosses zero, interpolated between the
-# pairs {rate amplitude} taken in order of amplitude.
+# points {rate amplitude noise} taken in order of amplitude.
 proc wave::zero_growth {pairs} {
+    if {[llength $pairs] < 2} { error "need two or more presets" }
+    set rates {}
+    set noise 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 3} { error "expected a preset of rate, amplitude and noise: $pair" }
+        lappend rates [lindex $pair 0]
+        set noise [expr {max($noise, [lindex $pair 2])}]
+    }
+    if {[tcl::mathfunc::max {*}$rates] - [tcl::mathfunc::min {*}$rates] <= 2.0 * $noise} {
+        error "the growth rates are flat: $rates 1/s"
+    }
     set pairs [lsort -real -index 1 $pairs]
     foreach a [lrange $pairs 0 end-1] b [lrange $pairs 1 end] {
-        lassign $a ra aa
-        lassign $b rb ab
+        lassign $a ra aa ea
+        lassign $b rb ab eb
         if {$ra > 0 && $rb <= 0} {
-            return [expr {$aa + ($ab - $aa) * $ra / ($ra - $rb)}]
+            return [wave::zero_between [list $aa $ra $ea] [list $ab $rb $eb]]
         }
     }
-    error "the envelope does not change from growth to decay between the presets"
+    error "the envelope does not change from growth to decay between the presets: $rates 1/s"
 }
 
 # Oscillator cycles in (t0, t1], from the elapsed time and the median period
@@ -297,4 +341,74 @@ proc wave::start_record {path out vdd} {
     close $record
     if {$start == 0.0} { error "$path holds less than a microsecond" }
     return $rdy_at
+}
+
+# ---- level drift ----------------------------------------------------------
+
+# Mean of rows {t v} over [ta, tb], the samples joined by straight lines.
+proc wave::mean_between {rows ta tb} {
+    set sum 0.0
+    set covered 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row t v
+        if {$previous ne ""} {
+            lassign $previous tp vp
+            set a [expr {max($tp, $ta)}]
+            set b [expr {min($t, $tb)}]
+            if {$b > $a} {
+                set slope [expr {($v - $vp) / ($t - $tp)}]
+                set va [expr {$vp + $slope * ($a - $tp)}]
+                set vb [expr {$vp + $slope * ($b - $tp)}]
+                set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+                set covered [expr {$covered + $b - $a}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    if {abs($covered - ($tb - $ta)) > 1e-9 * ($tb - $ta)} { error "the rows do not cover $ta to $tb" }
+    expr {$sum / ($tb - $ta)}
+}
+
+# Change of the cycle-averaged level of rows {t v} over the window [t0, t1].
+# The level is averaged over the first and the last few whole periods of
+# 24 MHz, so the ripple cancels. The change between the two averages is
+# scaled from their centres to the whole window, so a steady ramp reads its
+# slope times the window.
+proc wave::level_drift {rows t0 t1 {cycles 4}} {
+    variable period
+    if {![string is integer -strict $cycles] || $cycles < 1} { error "not a cycle count: $cycles" }
+    foreach value [list $t0 $t1] {
+        if {![string is double -strict $value]} { error "not a time: $value" }
+    }
+    if {[llength $rows] < 2} { error "fewer than two rows" }
+    set previous ""
+    foreach row $rows {
+        if {[llength $row] != 2} { error "expected rows of t and v: $row" }
+        foreach value $row {
+            if {![string is double -strict $value]} { error "not a number in row: $row" }
+        }
+        if {$previous ne "" && [lindex $row 0] <= $previous} { error "time does not rise at [lindex $row 0]" }
+        set previous [lindex $row 0]
+    }
+    if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0]} {
+        error "the window $t0 to $t1 lies outside the rows"
+    }
+    set span [expr {$cycles * $period}]
+    if {$t1 - $t0 < 2.0 * $span} { error "the window is shorter than two spans of $cycles cycles" }
+
+    set first [wave::mean_between $rows $t0 [expr {$t0 + $span}]]
+    set last [wave::mean_between $rows [expr {$t1 - $span}] $t1]
+    expr {($last - $first) * ($t1 - $t0) / ($t1 - $t0 - $span)}
+}
+
+# The level drift over the window, or an error when it exceeds bound (V)
+# either way.
+proc wave::check_drift {rows t0 t1 bound {cycles 4}} {
+    if {![string is double -strict $bound] || $bound <= 0} { error "not a bound in volts: $bound" }
+    set drift [wave::level_drift $rows $t0 $t1 $cycles]
+    if {abs($drift) > $bound} {
+        error [format "the level drifts by %.3g V over the window, more than %.3g V" $drift $bound]
+    }
+    return $drift
 }

@@ -176,14 +176,97 @@ test tran-short {a window of fewer than ten cycles fails} -body {
     settled::tran_frequency [trap_wave 24e6 0.0 20] 1 0.0 [expr {5 / 24e6}]
 } -returnCodes error -match glob -result {fewer than 10 cycles*}
 
+test tran-noise {a clean envelope has a small fit error, a rough one a larger} -body {
+    set rows [trap_wave 24e6 2000.0 60]
+    set t1 [expr {60 / 24e6}]
+    set clean [lindex [settled::tran_frequency $rows 1 0.0 $t1] 2]
+    set rough [lmap row $rows {
+        lassign $row t i
+        list $t [expr {$i * (1.0 + 0.01 * ((int($t * 24e6) % 2) ? 1 : -1))}]
+    }]
+    set noisy [lindex [settled::tran_frequency $rough 1 0.0 $t1] 2]
+    list [expr {$clean < 1.0}] [expr {$noisy > 100.0}]
+} -result {1 1}
+
 test zero-growth {the frequency at zero growth, runs in either order} -body {
-    list [settled::zero_growth {24000100.0 300.0} {24000000.0 -100.0}] \
-        [settled::zero_growth {24000000.0 -100.0} {24000100.0 300.0}]
+    list [settled::zero_growth {24000100.0 300.0 1.0} {24000000.0 -100.0 1.0}] \
+        [settled::zero_growth {24000000.0 -100.0 1.0} {24000100.0 300.0 1.0}]
 } -result {24000025.0 24000025.0}
 
 test zero-growth-same-side {two growing runs fail} -body {
-    settled::zero_growth {24000100.0 300.0} {24000000.0 100.0}
+    settled::zero_growth {24000100.0 300.0 1.0} {24000000.0 100.0 1.0}
 } -returnCodes error -match glob -result {*do not bracket*}
+
+test zero-growth-decaying {two decaying runs fail} -body {
+    settled::zero_growth {24000100.0 -300.0 1.0} {24000000.0 -100.0 1.0}
+} -returnCodes error -match glob -result {*do not bracket*}
+
+test zero-growth-flat {growth rates within their noise of each other fail} -body {
+    settled::zero_growth {24000100.0 0.8 1.0} {24000000.0 -0.6 1.0}
+} -returnCodes error -match glob -result {*flat within their noise*}
+
+test zero-growth-garbled {a run without its noise fails} -body {
+    settled::zero_growth {24000100.0 300.0} {24000000.0 -100.0 1.0}
+} -returnCodes error -match glob -result {expected a point*}
+
+# ---- every code -----------------------------------------------------------
+
+# Coefficient rows of the Pierce network with c at both nodes.
+proc pierce_code {c} {
+    set tables {}
+    foreach g {0.0 0.6e-3 1.2e-3} {
+        set rows {}
+        for {set i 0} {$i < 13} {incr i} {
+            set f [expr {23.99e6 + 2.5e3 * $i}]
+            lappend rows [concat $f [pierce_z $f [expr {1.6e-3 - $g}] $c $c 1.5e-12 275e3]]
+        }
+        lappend tables $rows
+    }
+    settled::coefficients $tables {0.0 0.6e-3 1.2e-3}
+}
+
+test codes-order {every code gets its own settled point, in code order} -body {
+    set coefficients [dict create 1 [pierce_code 12e-12] 0 [pierce_code 10e-12] 2 [pierce_code 14e-12]]
+    set points [settled::code_points $coefficients]
+    set expected [lmap code {0 1 2} {settled::solve [dict get $coefficients $code]}]
+    list [llength $points] [expr {$points eq $expected}] \
+        [expr {[lindex $points 0 0] > [lindex $points 1 0] && [lindex $points 1 0] > [lindex $points 2 0]}]
+} -result {3 1 1}
+
+test codes-crystal {a crystal 30 ppm high moves every code up by 30 ppm} -body {
+    set coefficients [dict create 0 [pierce_code 10e-12] 1 [pierce_code 14e-12]]
+    set nominal [settled::code_points $coefficients]
+    set high [settled::code_points $coefficients [settled::lm_offset 30.0]]
+    lmap a $nominal b $high {expr {abs(([lindex $b 0] / [lindex $a 0] - 1.0) * 1e6 - 30.0) < 0.2}}
+} -result {1 1}
+
+test codes-missing {a gap in the codes fails} -body {
+    settled::code_points [dict create 0 [pierce_code 10e-12] 2 [pierce_code 14e-12]]
+} -returnCodes error -match glob -result {no coefficient rows for code 1}
+
+test dc-known {the impedance at g = 0 of 8 pF and -500 ohm resonates as the arm with 8 pF} -body {
+    set rows {}
+    for {set i 0} {$i < 13} {incr i} {
+        set f [expr {23.99e6 + 2.5e3 * $i}]
+        lappend rows [list $f [list -500.0 [expr {-1.0 / (2 * $settled::pi * $f * 8e-12)}]] {0.0 0.0} {0.0 0.0}]
+    }
+    set cs [expr {$settled::cm * 8e-12 / ($settled::cm + 8e-12)}]
+    set expected [expr {1.0 / (2 * $settled::pi * sqrt($settled::lm * $cs))}]
+    lassign [settled::dc_point $rows] f rn
+    list [expr {abs($f / $expected - 1.0) < 0.01e-6}] [format %.3f $rn]
+} -result {1 500.000}
+
+test dc-above-settled {the whole gm reads the Pierce network a few ppm above its settled point} -body {
+    set rows [pierce_code 10e-12]
+    lassign [settled::dc_point $rows] fdc rn
+    set fset [lindex [settled::solve $rows] 0]
+    set shift [expr {($fdc / $fset - 1.0) * 1e6}]
+    list [expr {$shift > 1.0 && $shift < 50.0}] [expr {$rn > $settled::rm}]
+} -result {1 1}
+
+test dc-garbled {a row without its coefficients fails} -body {
+    settled::dc_point {{23.99e6 {-500.0 -800.0}} {24.0e6 {-500.0 -790.0}}}
+} -returnCodes error -match glob -result {expected coefficient rows*}
 
 # ---- trim procedure -------------------------------------------------------
 

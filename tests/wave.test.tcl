@@ -168,15 +168,45 @@ test envelope-decay {a decaying envelope has a negative rate} -body {
     expr {[lindex [wave::envelope_rate [growing_rows 0.2 -1e5 150] 1 $period [expr {30 * $period}] [expr {150 * $period}]] 0] < 0}
 } -result 1
 
+test envelope-noise {100 points a cycle over 119 cycles bound the rate to about 100 1/s} -body {
+    set period [expr {1 / 24e6}]
+    set noise [lindex [wave::envelope_rate [growing_rows 0.2 1e5 150] 1 $period [expr {30 * $period}] [expr {150 * $period}]] 2]
+    expr {$noise > 95 && $noise < 105}
+} -result 1
+
 test zero-growth {zero crossing between presets, given in either order} -body {
-    set a [wave::zero_growth {{2e4 0.2} {-1e4 0.35} {-3e4 0.5}}]
-    set b [wave::zero_growth {{-3e4 0.5} {2e4 0.2} {-1e4 0.35}}]
+    set a [wave::zero_growth {{2e4 0.2 100} {-1e4 0.35 100} {-3e4 0.5 100}}]
+    set b [wave::zero_growth {{-3e4 0.5 100} {2e4 0.2 100} {-1e4 0.35 100}}]
     list [format %.3f $a] [format %.3f $b]
 } -result {0.300 0.300}
 
+test zero-growth-unequal {a crossing nearer the upper preset, with its decay twice the growth} -body {
+    format %.4f [wave::zero_growth {{1e4 0.25 100} {-2e4 0.4 100} {-4e4 0.55 100}}]
+} -result 0.3000
+
 test zero-growth-none {growth at every preset fails} -body {
-    wave::zero_growth {{2e4 0.2} {1e4 0.35} {5e3 0.5}}
+    wave::zero_growth {{2e4 0.2 100} {1e4 0.35 100} {5e3 0.5 100}}
 } -returnCodes error -match glob -result {*does not change*}
+
+test zero-growth-decay {decay at every preset fails} -body {
+    wave::zero_growth {{-2e4 0.2 100} {-1e4 0.35 100} {-5e3 0.5 100}}
+} -returnCodes error -match glob -result {*does not change*}
+
+test zero-growth-equal {equal rates fail} -body {
+    wave::zero_growth {{-800 0.25 100} {-800 0.4 100} {-800 0.55 100}}
+} -returnCodes error -match glob -result {*flat*}
+
+test zero-growth-flat {rates on both sides of zero within their noise fail} -body {
+    wave::zero_growth {{60 0.25 100} {-40 0.4 100} {20 0.55 100}}
+} -returnCodes error -match glob -result {*flat*}
+
+test zero-growth-pair {a bracketing pair within its noise fails though the others spread} -body {
+    wave::zero_growth {{2e4 0.2 100} {50 0.35 100} {-50 0.5 100}}
+} -returnCodes error -match glob -result {*flat within their noise*}
+
+test zero-growth-garbled {a preset without its noise fails} -body {
+    wave::zero_growth {{2e4 0.2} {-1e4 0.35 100}}
+} -returnCodes error -match glob -result {expected a preset*}
 
 # ---- bench helpers --------------------------------------------------------
 
@@ -296,5 +326,61 @@ test start-record-columns {rows of the wrong width fail} -body {
     wave::start_record [file join [file dirname [info script]] cases settle_garbled.txt] \
         [tcltest::makeFile {} start_record.txt] 1.2
 } -returnCodes error -match glob -result {*expected 28 columns*}
+
+# ---- level drift ----------------------------------------------------------
+
+# rows {t v} at 100 points a 24 MHz cycle from 0 to 2 us: a level rising at
+# slope V/s from 0.6 V, with 20 mV of 24 MHz and 5 mV of 48 MHz ripple
+proc level_rows {slope} {
+    set rows {}
+    set w [expr {2 * 3.14159265358979 * 24e6}]
+    for {set i 0} {$i <= 4800} {incr i} {
+        set t [expr {$i / 24e8}]
+        lappend rows [list $t [expr {0.6 + $slope * $t + 0.02 * sin($w * $t + 0.7) + 0.005 * cos(2 * $w * $t)}]]
+    }
+    return $rows
+}
+
+test drift-flat {a flat level under its ripple does not drift} -body {
+    expr {abs([wave::level_drift [level_rows 0.0] 0.3137e-6 1.7421e-6]) < 1e-6}
+} -result 1
+
+test drift-ramp {a ramp of 2 mV/us reads its slope times the window} -body {
+    format %.4f [expr {1e3 * [wave::level_drift [level_rows 2e3] 0.3137e-6 1.7421e-6]}]
+} -result 2.8568
+
+test drift-falling {a falling ramp reads negative} -body {
+    format %.4f [expr {1e3 * [wave::level_drift [level_rows -2e3] 0.3137e-6 1.7421e-6 6]}]
+} -result -2.8568
+
+test drift-outside {a window past the last row fails} -body {
+    wave::level_drift [level_rows 0.0] 1.0e-6 2.5e-6
+} -returnCodes error -match glob -result {*outside the rows}
+
+test drift-before {a window before the first row fails} -body {
+    wave::level_drift [level_rows 0.0] -0.1e-6 1.0e-6
+} -returnCodes error -match glob -result {*outside the rows}
+
+test drift-short {a window shorter than its two spans fails} -body {
+    wave::level_drift [level_rows 0.0] 0.5e-6 0.8e-6
+} -returnCodes error -match glob -result {*shorter than two spans*}
+
+test drift-garbled {a word among the samples fails} -body {
+    wave::level_drift {{0 0.6} {1e-8 0.6} {2e-8 high} {3e-8 0.6}} 0 3e-8 1
+} -returnCodes error -match glob -result {not a number*}
+
+test drift-check-within {a drift inside the bound is returned} -body {
+    format %.4f [expr {1e3 * [wave::check_drift [level_rows 2e3] 0.3137e-6 1.7421e-6 3e-3]}]
+} -result 2.8568
+
+test drift-check-over {a drift past the bound fails either way} -body {
+    list [catch {wave::check_drift [level_rows 2e3] 0.3137e-6 1.7421e-6 2e-3}] \
+        [catch {wave::check_drift [level_rows -2e3] 0.3137e-6 1.7421e-6 2e-3}] \
+        [catch {wave::check_drift [level_rows -2e3] 0.3137e-6 1.7421e-6 3e-3}]
+} -result {1 1 0}
+
+test drift-check-bound {a bound that is not a voltage fails} -body {
+    wave::check_drift [level_rows 0.0] 0.3137e-6 1.7421e-6 2mV
+} -returnCodes error -match glob -result {not a bound*}
 
 cleanupTests

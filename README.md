@@ -197,10 +197,11 @@ minutes, two ngspice at once):
 
 Run the model alone from the committed typical parameters, and the long
 transistor runs that CI does not make (the clock settling after RDY at tt and
-ss_hot, about two hours each, and the whole macro from 5 nA at tt):
+ss_hot, about two hours each, the whole macro from 5 nA at tt, and the trim
+rule against settled transients at codes 33 and 50 at tt, about nine minutes):
 
     make model-record
-    make settle startlong
+    make settle startlong trimmid
 
 Redraw the datasheet's curves from the run folders of a sign-off run:
 

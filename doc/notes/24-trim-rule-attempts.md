@@ -121,7 +121,22 @@ code 10 to code 60 is about 219.5 ppm. That is 1.9 ppm above what the
 falls short by the same amount. Drive runs and transients of 1000 cycles
 would take more than three times as long.
 
-## 4. Run times
+## 4. Codes between the anchors
+
+The trimmid bench of the long configuration (`make trimmid`) checks the rule
+at codes 33 and 50, which lie inside the window and between the anchors, in
+the same way as the trimrule bench. The figures below come from one run at
+tt (transistors with the extracted bank), which took 8 min 50 s with two
+ngspice at once.
+
+| Figure              | Code 33     | Code 50     | Span from 33 to 50 |
+|---------------------|-------------|-------------|--------------------|
+| AC settled-gm solve | +24.096 ppm | -48.544 ppm | 72.640 ppm         |
+| rule                | +4.435 ppm  | -56.773 ppm | 61.208 ppm         |
+| settled transient   | +3.754 ppm  | -57.003 ppm | 60.757 ppm         |
+| rule error          | +0.681 ppm  | +0.230 ppm  | 0.451 ppm          |
+
+## 5. Run times
 
 The run times below were taken with two ngspice at once on a shared
 machine. The trimrule bench was run twice.
@@ -131,6 +146,8 @@ machine. The trimrule bench was run twice.
 | trimrule bench                      | 2 AC, 4 drive runs, 4 transients      | 7 min 19 s, 8 min 42 s |
 | `make trim-table`                   | 64 codes of AC, 6 drive runs          | 7 min 37 s             |
 | trimproc bench at tt                | 64 codes of AC                        | 83 s                   |
+| trimproc bench at tt, code by alter | 64 codes of AC                        | 25 s                   |
+| trimmid bench                       | 5 AC, 6 drive runs, 4 transients      | 8 min 50 s             |
 
 The trimproc bench adds the table's anchors of the added load, which are
 taken at tt, to the AC rule of each sample and corner. Drive runs there would
