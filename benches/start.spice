@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* start.spice  --  start from EN to RDY with the bank at the trim code
+* start.spice  --  start from EN past RDY with the bank at the trim code
 * ---------------------------------------------------------------------------
 
 .include benches/macro_fixture.spice
@@ -7,7 +7,7 @@
 .control
 let period = 1 / 24e6
 let step = period / 100
-let stop = 3000 * period
+let stop = 3000 * period + post_rdy
 let half = vdd / 2
 
 * the bank's control lines
@@ -17,7 +17,7 @@ while line < 63
   save v($node)
   let line = line + 1
 end
-save v(clk) v(rdy) v(en)
+save v(clk) v(rdy) v(en) v(xi) v(xdut.xa.pc)
 
 stop when v(rdy) > $&half
 tran $&step $&stop 0 $&step
@@ -32,7 +32,15 @@ while line < 63
   let line = line + 1
 end
 echo "code = $&code"
+
+* on past RDY until the regulator has settled
+let tend = time[last] + post_rdy
+delete all
+stop at $&tend
+resume
 meas tran en_at when v(en)=$&half rise=1
 meas tran rdy_at when v(rdy)=$&half rise=1
 wrdata start_wave v(clk) v(rdy)
+wrdata start_clock v(clk) v(xi)
+wrdata start_pc v(xdut.xa.pc)
 .endc

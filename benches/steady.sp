@@ -1,11 +1,12 @@
-cisvel steady: steady amplitude at code 63 from the envelope's drift
+cisvel steady: regulated amplitude at the nominal code and code 63
 * ---------------------------------------------------------------------------
-* steady.sp  --  envelope growth at three preset amplitudes, code 63
+* steady.sp  --  envelope growth at preset amplitudes, two codes
 * ---------------------------------------------------------------------------
 
-* The bank holds code 63, the largest load, where the amplitude is lowest.
-* Each run starts the arm at a preset amplitude; the envelope grows below the
-* steady amplitude and decays above it.
+* Each run starts the arm at a preset amplitude with every other node at its
+* operating point. The regulator settles in about 2.5 us (60 cycles), and the
+* envelope's rate is taken over the 40 cycles after that; it grows below the
+* regulated amplitude and decays above it. DETEN is low, as after RDY.
 .include benches/ac_fixture.spice
 .param code=63 deten_level=0 ipre=0
 xarm xi xo xtal_arm ipre={ipre}
@@ -13,20 +14,27 @@ xarm xi xo xtal_arm ipre={ipre}
 
 .control
 * XI gain for the presets: the unit current at 30 MHz, where the arm is
-* nearly open, scaled to 24 MHz as a capacitive node; 150 cycles at T/100 follow
+* nearly open, scaled to 24 MHz as a capacitive node
 ac lin 1 30e6 30e6
 let gain = 1.25 * mag(v(xi))
 set gain = $&gain
 alter iarm acmag = 0
 
-foreach point 1 2 3
-  let target = 0.1 + 0.15 * $point
-  let preset = target / $gain
-  alterparam ipre = $&preset
-  reset
-  save v(xi)
-  tran 0.4167n 6.25u 0 0.4167n
-  wrdata steady_$point v(xi)
+foreach code nom 63
+  if $code eq 'nom'
+    alterparam code={nom}
+  else
+    alterparam code=63
+  end
+  foreach point 1 2 3
+    let target = 0.195 + 0.03 * $point
+    let preset = target / $gain
+    alterparam ipre = $&preset
+    reset
+    save v(xi) v(xdut.pc)
+    tran 0.4167n 4.167u 0 0.4167n
+    wrdata steady_$code\_$point v(xi) v(xdut.pc)
+  end
 end
 .endc
 .end

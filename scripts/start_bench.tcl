@@ -14,7 +14,7 @@ set ipre [expr {0.9 * [dict get $found trip] / [dict get $found gain_min]}]
 puts [format "trip_mv = %.2f" [expr {1e3 * [dict get $found trip]}]]
 puts [format "preset_ua = %.2f" [expr {1e6 * $ipre}]]
 
-set params [dict merge [bench::trim_params $nom] [dict create ipre $ipre ten 100n en0 0]]
+set params [dict merge [bench::trim_params $nom] [dict create ipre $ipre ten 100n en0 0 post_rdy 70e-6]]
 set log [bench::run start $params benches/start.spice]
 
 set code [bench::printed $log code]
