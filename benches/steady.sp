@@ -15,26 +15,40 @@ xarm xi xo xtal_arm ipre={ipre}
 .control
 * XI gain for the presets: the unit current at 30 MHz, where the arm is
 * nearly open, scaled to 24 MHz as a capacitive node
+* nominal code
+alterparam code={nom}
+reset
+alter iarm acmag = 1
 ac lin 1 30e6 30e6
 let gain = 1.25 * mag(v(xi))
 set gain = $&gain
 alter iarm acmag = 0
+foreach point 1 2 3
+  let target = 0.195 + 0.03 * $point
+  let preset = target / $gain
+  alterparam ipre = $&preset
+  reset
+  save v(xi) v(xdut.pc)
+  tran 0.4167n 4.167u 0 0.4167n
+  wrdata steady_nom_$point v(xi) v(xdut.pc)
+end
 
-foreach code nom 63
-  if $code eq 'nom'
-    alterparam code={nom}
-  else
-    alterparam code=63
-  end
-  foreach point 1 2 3
-    let target = 0.195 + 0.03 * $point
-    let preset = target / $gain
-    alterparam ipre = $&preset
-    reset
-    save v(xi) v(xdut.pc)
-    tran 0.4167n 4.167u 0 0.4167n
-    wrdata steady_$code\_$point v(xi) v(xdut.pc)
-  end
+* largest load, lowest regulated amplitude
+alterparam code=63
+reset
+alter iarm acmag = 1
+ac lin 1 30e6 30e6
+let gain = 1.25 * mag(v(xi))
+set gain = $&gain
+alter iarm acmag = 0
+foreach point 1 2 3
+  let target = 0.195 + 0.03 * $point
+  let preset = target / $gain
+  alterparam ipre = $&preset
+  reset
+  save v(xi) v(xdut.pc)
+  tran 0.4167n 4.167u 0 0.4167n
+  wrdata steady_63_$point v(xi) v(xdut.pc)
 end
 .endc
 .end

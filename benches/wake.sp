@@ -11,8 +11,8 @@ cisvel wake: EN to the core and squarer bias points
 .param en0=0 ten=1u deten0=0
 
 .control
-save v(en) v(xdut.pb) v(xi) v(xdut.xsq.in)
+save v(en) v(xdut.pb) v(xi) v(xdut.xsq.in) @n.xdut.xcore.xmsrc.nsg13_lv_pmos[ids]
 tran 2n 25u 0 2n
-wrdata wake_wave v(en) v(xdut.pb) v(xi) v(xdut.xsq.in)
+wrdata wake_wave v(en) v(xdut.pb) v(xi) v(xdut.xsq.in) @n.xdut.xcore.xmsrc.nsg13_lv_pmos[ids]
 .endc
 .end
