@@ -34,9 +34,10 @@ end
 echo "code = $&code"
 
 * on past RDY until the regulator has settled
-let tend = time[last] + post_rdy
+let rdy_time = time[last]
+let tend = rdy_time + post_rdy
 delete all
-stop at $&tend
+stop when time > $&tend
 resume
 meas tran en_at when v(en)=$&half rise=1
 meas tran rdy_at when v(rdy)=$&half rise=1

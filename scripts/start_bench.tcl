@@ -14,7 +14,13 @@ set ipre [expr {0.9 * [dict get $found trip] / [dict get $found gain_min]}]
 puts [format "trip_mv = %.2f" [expr {1e3 * [dict get $found trip]}]]
 puts [format "preset_ua = %.2f" [expr {1e6 * $ipre}]]
 
-set params [dict merge [bench::trim_params $nom] [dict create ipre $ipre ten 100n en0 0 post_rdy 70e-6]]
+# RDY to the end: the regulator settles within about 70 us at tt, and the
+# final frequency is taken over the last 10 us, where PC must hold within 5 mV
+set post_rdy 80e-6
+set final_span 10e-6
+set pc_bound 0.005
+
+set params [dict merge [bench::trim_params $nom] [dict create ipre $ipre ten 100n en0 0 post_rdy $post_rdy]]
 set log [bench::run start $params benches/start.spice]
 
 set code [bench::printed $log code]
@@ -22,3 +28,15 @@ set rdy [bench::printed $log rdy_at]
 set en [bench::printed $log en_at]
 puts "code_error = [expr {int($code) - $nom}]"
 puts [format "rdy_us = %.2f" [expr {1e6 * ($rdy - $en)}]]
+
+# clock against its final frequency after RDY
+set vdd [bench::env SIGNOFF_VDD]
+set windows [wave::windows [file join $dir start_clock] 2e-6 [expr {$vdd / 2.0}]]
+set pc [xtal::read_table [file join $dir start_pc] 2]
+set end [lindex $pc end 0]
+set drift [wave::check_drift $pc [expr {$end - $final_span}] $end $pc_bound]
+set final [wave::final_frequency $windows $final_span]
+set settle [wave::clock_settle $windows $rdy $final 20 2e-6]
+puts [format "pc_drift_mv = %.2f" [expr {1e3 * $drift}]]
+puts [format "final_hz = %.1f" $final]
+puts [format "clock_settle_us = %.2f" [expr {1e6 * $settle}]]

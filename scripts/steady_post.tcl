@@ -10,8 +10,10 @@ set dir $env(SIGNOFF_DIR)
 set period [expr {1 / 24e6}]
 set start [expr {60 * $period}]
 
-# PC may move this much over a window whose rate is kept
-set drift_bound 0.03
+# PC bound over each window. Inside the regulation band PC follows the
+# envelope (up to about 45 mV over 40 cycles at ss_cold); a regulator still
+# settling from the preset moves it by 100 to 300 mV.
+set drift_bound 0.06
 
 foreach label {nom 63} {
     set pairs {}

@@ -412,3 +412,48 @@ proc wave::check_drift {rows t0 t1 bound {cycles 4}} {
     }
     return $drift
 }
+
+# ---- clock settling after RDY ---------------------------------------------
+
+# Final frequency: the mean over the windows {t_mid f amplitude} whose middle
+# lies in the last span of the record.
+proc wave::final_frequency {windows span} {
+    if {![string is double -strict $span] || $span <= 0} { error "not a span: $span" }
+    if {[llength $windows] == 0} { error "no frequency windows" }
+    set end [lindex $windows end 0]
+    set sum 0.0
+    set count 0
+    foreach row $windows {
+        if {[llength $row] != 3} { error "expected windows of t, f and amplitude: $row" }
+        lassign $row t f
+        if {![string is double -strict $t] || ![string is double -strict $f]} { error "not a number in window: $row" }
+        if {$t >= $end - $span} {
+            set sum [expr {$sum + $f}]
+            incr count
+        }
+    }
+    if {$count < 2} { error "fewer than two windows in the last [expr {1e6 * $span}] us" }
+    return [expr {$sum / $count}]
+}
+
+# Time from t_ref to the end of the last window of the given length whose
+# frequency is more than ppm away from final. Zero when every window after
+# t_ref is inside; an error when the last window is still outside.
+proc wave::clock_settle {windows t_ref final ppm window} {
+    foreach value [list $t_ref $final $ppm $window] {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    if {$final <= 0 || $ppm <= 0 || $window <= 0} { error "final, ppm and window must be positive" }
+    set last ""
+    set seen 0
+    foreach row $windows {
+        lassign $row t f
+        if {$t - 0.5 * $window < $t_ref} continue
+        incr seen
+        if {abs($f / $final - 1.0) * 1e6 > $ppm} { set last [expr {$t + 0.5 * $window}] }
+    }
+    if {$seen == 0} { error "no frequency window after [expr {1e6 * $t_ref}] us" }
+    if {$last eq ""} { return 0.0 }
+    if {$last >= [lindex $windows end 0]} { error "the clock is still outside $ppm ppm at the end of the record" }
+    return [expr {$last - $t_ref}]
+}

@@ -384,3 +384,51 @@ test drift-check-bound {a bound that is not a voltage fails} -body {
 } -returnCodes error -match glob -result {not a bound*}
 
 cleanupTests
+
+# ---- clock settling after RDY ---------------------------------------------
+
+# windows 2 us long, every 2 us from 1 us; the frequency 100 ppm high up to
+# the window given, then at 24 MHz
+proc settle_windows {outside count} {
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        set f [expr {$i <= $outside ? 24e6 * (1 + 100e-6) : 24e6}]
+        lappend rows [list [expr {1e-6 + 2e-6 * $i}] $f 0.25]
+    }
+    return $rows
+}
+
+test final-frequency {the mean of the windows in the last span} -body {
+    set rows {{1e-6 24e6 0.2} {3e-6 24.0001e6 0.2} {5e-6 24.0003e6 0.2}}
+    format %.1f [wave::final_frequency $rows 2.5e-6]
+} -result 24000200.0
+
+test final-frequency-short {one window in the span is not enough} -body {
+    wave::final_frequency {{1e-6 24e6 0.2} {3e-6 24e6 0.2}} 1e-6
+} -returnCodes error -match glob -result {fewer than two windows*}
+
+test final-frequency-garbled {a garbled window fails} -body {
+    wave::final_frequency {{1e-6 24e6 0.2} {3e-6 x 0.2}} 5e-6
+} -returnCodes error -match glob -result {not a number*}
+
+test clock-settle-known {the last window outside ends 40 us after RDY} -body {
+    # window 20 spans 40 to 42 us; RDY at 2 us
+    format %.2f [expr {1e6 * [wave::clock_settle [settle_windows 20 40] 2e-6 24e6 20 2e-6]}]
+} -result 40.00
+
+test clock-settle-band {a 100 ppm step is inside a band of 200 ppm} -body {
+    wave::clock_settle [settle_windows 20 40] 2e-6 24e6 200 2e-6
+} -result 0.0
+
+test clock-settle-low {a clock 100 ppm low counts as outside too} -body {
+    set rows [lmap row [settle_windows 10 40] {lset row 1 [expr {48e6 - [lindex $row 1]}]}]
+    format %.2f [expr {1e6 * [wave::clock_settle $rows 2e-6 24e6 20 2e-6]}]
+} -result 20.00
+
+test clock-settle-open {a clock still outside at the end fails} -body {
+    wave::clock_settle [settle_windows 50 40] 2e-6 24e6 20 2e-6
+} -returnCodes error -match glob -result {*still outside*}
+
+test clock-settle-none {no window after the reference fails} -body {
+    wave::clock_settle [settle_windows 5 10] 1e-3 24e6 20 2e-6
+} -returnCodes error -match glob -result {no frequency window*}
