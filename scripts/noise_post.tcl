@@ -14,10 +14,9 @@ set volts_per_amp [bench::magnitude_at $gain $f 4 5]
 set density [xtal::read_table [file join $dir noise_density] 2]
 set en [bench::magnitude_at [lmap row $density {list [lindex $row 0] [lindex $row 1] 0.0}] $f 1 2]
 
-# The steady amplitude is taken where XO's trough meets ground, less 50 mV
-# of saturation, since the core's mean current is fixed.
-set log [read [open [file join $dir run.log] r]]
-set amplitude [expr {[bench::printed $log xo_dc_v] - 0.05}]
+# The carrier is taken at the lowest regulated amplitude that the row
+# reg_amplitude admits, so the estimate bounds the noise from above.
+set amplitude 0.1725
 set im [expr {$amplitude / $volts_per_amp}]
 
 # floor from XO's own density

@@ -14,9 +14,9 @@ set ipre [expr {0.9 * [dict get $found trip] / [dict get $found gain_min]}]
 puts [format "trip_mv = %.2f" [expr {1e3 * [dict get $found trip]}]]
 puts [format "preset_ua = %.2f" [expr {1e6 * $ipre}]]
 
-# RDY to the end: the regulator settles within about 70 us at tt, and the
-# final frequency is taken over the last 10 us, where PC must hold within 5 mV
-set post_rdy 80e-6
+# RDY to the end: PC settles about 90 us after RDY at tt, and the final
+# frequency is taken over the last 10 us, where PC must hold within 5 mV (about 1 ppm)
+set post_rdy 100e-6
 set final_span 10e-6
 set pc_bound 0.005
 
