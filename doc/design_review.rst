@@ -194,3 +194,51 @@ not from reading.
      - serious
      - the model carries the frequency against amplitude at the nominal code (the fold, corrected to a settled transient of the analog top, and the squarer's delay against amplitude) and measures start-up to the settled frequency; by the model the worst corner keeps 21.5% margin to 500 us (392.6 us at ss_hot), but the long transistor runs leave less at tt (about 13% if the final frequency lies where a continuation of their last windows puts it); no design change was made and the margin stays listed
      - row startup at every corner; the settle bench at tt and ss_hot (long runs, doc/notes)
+
+4. Review of the amplitude regulator
+====================================
+
+The plan for the amplitude regulator was read by a reviewer with no part in
+it, with the specification, the earlier findings and the landed design, and
+cases were worked by hand. The table below lists each finding with the fix
+taken in the design and the row, bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The trim bench's AC runs at the DC point, where the regulator gives I_max, and the gm term through Cp raises the window's steps for a point where the crystal never runs once settled
+     - serious
+     - every trim row takes each code's frequency at the settled gm by the cancelled-gm AC of the trim table; the DC-point figures are printed beside them without a row; the rn rows stay at the DC point (I_max)
+     - rows trim_plus, trim_minus, trim_step, trim_monotonic (20 samples), trim_minus_corners and trim_step_corners; the trimmid run at codes 33 and 50 (doc/notes, trim rule note)
+   * - A2
+     - Benches that preset an amplitude or a current assumed a fixed core current, so their presets no longer bracket the regulated point
+     - serious
+     - the steady and current benches preset the arm at 225, 255 and 285 mV around the regulated amplitude and fail unless the growth rates bracket zero; each fails when PC moves by more than 60 mV over its measuring window; the zero-growth fit fails on flat rates or rates of one sign
+     - rows steady_amplitude, reg_amplitude, idd and their sample rows; unit tests of the zero-growth fit and of the drift check
+   * - A3
+     - Envelope step responses at three codes and four corners would take over 40 minutes of CI
+     - serious (CI)
+     - the regulation loop's gain is built from short parts: the regulator's response to a 2% step of a 24 MHz drive and d|RN|/dI from AC at the steady current plus and minus 10%, at codes 0, 41 and 63
+     - the alcloop bench at every corner; envelope steps in the long configuration
+   * - M1
+     - The pull budget left out the core's Gm at I_max
+     - minor
+     - measured: the clock stands 60 to 75 ppm high at I_max and enters 20 ppm of its final frequency 70 us after RDY at tt
+     - row clock_settle (listed, not met); doc/notes, amplitude regulator note
+   * - M2
+     - A reference of the detector's kind moves 14% between corners and samples
+     - minor
+     - the offset is a fifth of a junction voltage from ten equal rhigh units, so the sheet corner cancels; A_reg 235 to 274 mV over the corners at the nominal code
+     - rows reg_amplitude and reg_amplitude_mc, steady_amplitude and steady_amplitude_mc
+   * - M3
+     - The model's curve points bracketed the whole regulation band
+     - minor
+     - the nominal code's curve points are placed from 0.8 to 1.05 A_reg
+     - the model bench's check runs; row model_fold
