@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 TRIM_DIR   := build/trim
-TRIM_CELLS := "cisvel_bias", "cisvel_core", "cisvel_bank", "cisvel_det", "cisvel_sq", "cisvel_por"
+TRIM_CELLS := "cisvel_bias", "cisvel_alc", "cisvel_core", "cisvel_bank", "cisvel_det", "cisvel_sq", "cisvel_por"
 
 .PHONY: trim-table
 
