@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 * Bank at a static code with DETEN low, as after RDY, and the arm preset
-* near the settled amplitude.
+* 2% off the settled swing.
 .include benches/ac_fixture.spice
 .param code=0 deten_level=0 ipre=0
 xarm xi xo xtal_arm ipre={ipre}
@@ -13,7 +13,7 @@ xarm xi xo xtal_arm ipre={ipre}
 let period = 1 / 24e6
 let step = period / steps
 let stop = cycles * period
-save v(xi) l.xarm.lm#branch
+save v(xi) l.xarm.lm#branch v(xdut.pc)
 tran $&step $&stop 0 $&step
-wrdata trimtran_{$&code}_$&side v(xi) l.xarm.lm#branch
+wrdata trimtran_{$&code}_$&side v(xi) l.xarm.lm#branch v(xdut.pc)
 .endc

@@ -12,11 +12,12 @@ namespace eval settled {
     variable pi           $::xtal::pi
     variable gain_step    0.6e-3
     variable sweep        {13 23.99e6 24.02e6}
-    variable drives       {1.1e-3 1.3e-3}
-    variable drive_cycles 300
+    variable drive_levels {0.22 0.29}
+    variable drive_width  0.03
+    variable drive_cycles 200
     variable drive_window 100
     variable drive_steps  100
-    variable drive_rounds 3
+    variable drive_rounds 4
     variable anchors      {0 10 60}
 }
 
@@ -406,23 +407,41 @@ proc settled::drive_impedance {rows f amplitude t1 cycles} {
 # it. Returns {amplitude im}.
 proc settled::settled_drive {points {rm ""}} {
     if {$rm eq ""} { set rm $settled::rm }
+    lassign [settled::bracket $points $rm] p0 p1
+    lassign $p0 i0 r0 x0
+    lassign $p1 i1 r1 x1
+    set e0 [expr {$r0 + $rm}]
+    set e1 [expr {$r1 + $rm}]
+    set k [expr {$e0 / ($e0 - $e1)}]
+    list [expr {$i0 + $k * ($i1 - $i0)}] [expr {$x0 + $k * ($x1 - $x0)}]
+}
+
+# The first adjacent pair of drive points {amplitude re im}, in order of
+# amplitude, on either side of -Re(Z) = Rm.
+proc settled::bracket {points {rm ""}} {
+    if {$rm eq ""} { set rm $settled::rm }
     if {[llength $points] < 2} { error "need two drive amplitudes" }
     set points [lsort -real -index 0 $points]
     set found {}
     foreach p0 [lrange $points 0 end-1] p1 [lrange $points 1 end] {
-        lassign $p0 i0 r0 x0
-        lassign $p1 i1 r1 x1
-        if {$i1 == $i0} { error "a drive amplitude appears twice: $i0" }
-        set e0 [expr {$r0 + $rm}]
-        set e1 [expr {$r1 + $rm}]
+        if {[lindex $p1 0] == [lindex $p0 0]} { error "a drive amplitude appears twice: [lindex $p0 0]" }
+        set e0 [expr {[lindex $p0 1] + $rm}]
+        set e1 [expr {[lindex $p1 1] + $rm}]
         if {($e0 < 0) != ($e1 < 0) || $e0 == 0} {
-            set k [expr {$e0 / ($e0 - $e1)}]
-            set found [list [expr {$i0 + $k * ($i1 - $i0)}] [expr {$x0 + $k * ($x1 - $x0)}]]
+            set found [list $p0 $p1]
             break
         }
     }
     if {$found eq ""} { error "the drive amplitudes do not bracket -Re(Z) = $rm ohm" }
     return $found
+}
+
+# Arm current that gives an XI amplitude level at frequency f, from the load
+# the arm sees there: Im = 2 w CL V1 with equal node capacitances.
+proc settled::level_drive {f level} {
+    variable pi
+    if {![string is double -strict $level] || $level <= 0} { error "not an amplitude: $level" }
+    expr {2.0 * 2.0 * $pi * $f * [settled::arm_load $f] * $level}
 }
 
 # Next drive amplitude, by a secant through the last two points {amplitude re im}.
@@ -527,7 +546,8 @@ proc settled::drive_point {code f index amplitude} {
 # code -> {amplitude load added}, added being the load less the AC rule's.
 # Needs bench.tcl and a prepared run folder.
 proc settled::drive_loads {name codes {extra {}}} {
-    variable drives
+    variable drive_levels
+    variable drive_width
     variable drive_steps
     variable drive_rounds
     variable pi
@@ -535,13 +555,16 @@ proc settled::drive_loads {name codes {extra {}}} {
     set pending [dict create]
     dict for {code f} $codes {
         set index 0
-        foreach amplitude $drives {
+        foreach level $drive_levels {
+            set amplitude [settled::level_drive $f $level]
             lappend jobs {*}[settled::drive_job $name $code $f $index $amplitude]
             dict lappend pending $code [list $index $amplitude]
             incr index
         }
     }
 
+    # The regulator makes -Re(Z) steep near the settled drive, so a bracket
+    # is narrowed at its interpolated point until it spans drive_width.
     set points [dict create]
     set result [dict create]
     for {set round 0} {[dict size $pending] > 0} {incr round} {
@@ -554,15 +577,19 @@ proc settled::drive_loads {name codes {extra {}}} {
                 dict lappend points $code [settled::drive_point $code $f {*}$run]
             }
             set known [dict get $points $code]
-            if {![catch {settled::settled_drive $known} found]} {
-                lassign $found amplitude x
-                set fa [settled::unwarp $f [expr {1.0 / ($f * $drive_steps)}]]
-                set load [expr {-1.0 / (2.0 * $pi * $fa * $x)}]
-                dict set result $code [list $amplitude $load [expr {$load - [settled::arm_load $f]}]]
-                continue
+            if {![catch {settled::bracket $known} pair]} {
+                lassign [settled::settled_drive $known] amplitude x
+                set width [expr {[lindex $pair 1 0] / [lindex $pair 0 0] - 1.0}]
+                if {$width <= $drive_width || $round >= $drive_rounds} {
+                    set fa [settled::unwarp $f [expr {1.0 / ($f * $drive_steps)}]]
+                    set load [expr {-1.0 / (2.0 * $pi * $fa * $x)}]
+                    dict set result $code [list $amplitude $load [expr {$load - [settled::arm_load $f]}] $width]
+                    continue
+                }
+            } else {
+                if {$round >= $drive_rounds} { error "code $code: $pair after [llength $known] drives" }
+                set amplitude [settled::next_amplitude $known]
             }
-            if {$round >= $drive_rounds} { error "code $code: $found after [llength $known] drives" }
-            set amplitude [settled::next_amplitude $known]
             set index [llength $known]
             lappend jobs {*}[settled::drive_job $name $code $f $index $amplitude]
             dict lappend next $code [list $index $amplitude]

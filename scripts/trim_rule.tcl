@@ -6,10 +6,11 @@
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] settled_gm.tcl]
 
-# Arm presets on either side of the settled motional current, which sits
-# near 1.2 mA at tt at both code 10 and code 60. Two other codes can be
-# given as arguments.
-set currents {1.05e-3 1.35e-3}
+# Arm presets 2% on either side of the settled swing, which the drive runs
+# find, so that both runs stay inside the regulation band. Two other codes
+# can be given as arguments.
+set spread 0.02
+set drift_bound 0.06
 set codes {10 60}
 if {[llength $argv] == 2} { set codes $argv }
 set cycles 300
@@ -37,17 +38,29 @@ foreach code [lsort -integer -unique [concat $codes $anchors]] {
 
 # ---- drive runs and settled transients ------------------------------------
 
+set drives [dict create]
+foreach code $anchors { dict set drives $code [dict get $ac $code] }
+set loads [settled::drive_loads trimdrive $drives]
+
+# settled XI swing of the anchors
+set levels {}
+foreach code $anchors {
+    set amplitude [lindex [dict get $loads $code] 0]
+    lappend levels [expr {$amplitude / [settled::level_drive [dict get $ac $code] 1.0]}]
+}
+set level [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+puts [format "settled_mv = %.1f" [expr {1e3 * $level}]]
+
 set jobs {}
 foreach code $codes {
-    foreach ipre $currents side {0 1} {
+    set ipre [settled::level_drive [dict get $ac $code] $level]
+    foreach scale [list [expr {1 - $spread}] [expr {1 + $spread}]] side {0 1} {
         lappend jobs trimrule_${code}_$side \
-            [dict create code $code side $side ipre $ipre cycles $cycles steps $steps] \
+            [dict create code $code side $side ipre [expr {$scale * $ipre}] cycles $cycles steps $steps] \
             benches/trimrule_tran.spice
     }
 }
-set drives [dict create]
-foreach code $anchors { dict set drives $code [dict get $ac $code] }
-set loads [settled::drive_loads trimdrive $drives $jobs]
+bench::run_parallel $jobs
 
 set line {}
 foreach code $anchors {
@@ -67,8 +80,11 @@ set t0 [expr {$t1 - $window * $period}]
 foreach code $codes {
     set points {}
     foreach side {0 1} {
-        set rows [xtal::read_table [file join $dir trimtran_${code}_$side] 4]
-        set rows [lmap row $rows {list [lindex $row 0] [lindex $row 3]}]
+        set table [xtal::read_table [file join $dir trimtran_${code}_$side] 6]
+        set rows [lmap row $table {list [lindex $row 0] [lindex $row 3]}]
+        set pc [lmap row $table {list [lindex $row 0] [lindex $row 5]}]
+        set drift [wave::check_drift $pc $t0 $t1 $drift_bound]
+        puts [format "pc_drift_%d_%d_mv = %.1f" $code $side [expr {1e3 * $drift}]]
         lassign [settled::tran_frequency $rows 1 $t0 $t1] f growth noise
         puts [format "growth_%d_%d = %.1f" $code $side $growth]
         puts [format "growth_noise_%d_%d = %.2f" $code $side $noise]

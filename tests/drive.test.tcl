@@ -192,3 +192,20 @@ test load-one-anchor {one anchor fails} -body {
 } -returnCodes error -match glob -result {need two or more anchors*}
 
 cleanupTests
+
+# ---- drives from a swing ----------------------------------------------------
+
+test level-drive-known {2 w CL V1 at a load of 8 pF and 250 mV} -body {
+    # the frequency at which the arm sees exactly 8 pF
+    set f [expr {1.0 / (2 * $xtal::pi * sqrt($xtal::lm / (1.0 / $xtal::cm + 1.0 / 8e-12)))}]
+    set expected [expr {2 * 2 * $xtal::pi * $f * 8e-12 * 0.25}]
+    list [format %.4e [settled::level_drive $f 0.25]] [format %.4e $expected]
+} -result {6.0323e-04 6.0323e-04}
+
+test level-drive-bad {a zero swing fails} -body {
+    settled::level_drive 24e6 0
+} -returnCodes error -match glob -result {not an amplitude*}
+
+test bracket-pair {the pair that brackets -Re(Z) = Rm, given in any order} -body {
+    settled::bracket {{1.2e-3 -25.0 -700.0} {0.8e-3 -40.0 -710.0} {1.6e-3 -5.0 -680.0}}
+} -result {{1.2e-3 -25.0 -700.0} {1.6e-3 -5.0 -680.0}}
