@@ -73,6 +73,11 @@ term of the plan, and the growth from the trip to A_reg at I_max alone takes
 about 40 us, so the row is not met with this I_max. It stays on the pending
 list with its figure.
 
-| Attempt | Change                          | clock_settle at tt |
-|---------|---------------------------------|--------------------|
-| 1       | 800 kohm error-amplifier load   | 70.4 us            |
+The attempts below were each a whole start bench at tt (`signoff sim
+signoff/cisvel.toml start --corner tt`, 100 us past RDY for attempts 2 and 3,
+final frequency over the last 10 us with PC within 5 mV).
+
+| Attempt | Change                                      | clock_settle at tt |
+|---------|---------------------------------------------|--------------------|
+| 1       | 800 kohm error-amplifier load (as built)    | 70.4 us            |
+| 2       | 2 Mohm load, gain near 25                   | 64.4 us            |
