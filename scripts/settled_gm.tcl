@@ -564,7 +564,7 @@ proc settled::drive_loads {name codes {extra {}}} {
     }
 
     # The regulator makes -Re(Z) steep near the settled drive, so a bracket
-    # is narrowed at its interpolated point until it spans drive_width.
+    # is halved until it spans drive_width.
     set points [dict create]
     set result [dict create]
     for {set round 0} {[dict size $pending] > 0} {incr round} {
@@ -580,7 +580,10 @@ proc settled::drive_loads {name codes {extra {}}} {
             if {![catch {settled::bracket $known} pair]} {
                 lassign [settled::settled_drive $known] amplitude x
                 set width [expr {[lindex $pair 1 0] / [lindex $pair 0 0] - 1.0}]
-                if {$width <= $drive_width || $round >= $drive_rounds} {
+                if {$width > $drive_width && $round < $drive_rounds} {
+                    # halves, since the interpolated point stalls on one side
+                    set amplitude [expr {sqrt([lindex $pair 0 0] * [lindex $pair 1 0])}]
+                } else {
                     set fa [settled::unwarp $f [expr {1.0 / ($f * $drive_steps)}]]
                     set load [expr {-1.0 / (2.0 * $pi * $fa * $x)}]
                     dict set result $code [list $amplitude $load [expr {$load - [settled::arm_load $f]}] $width]
