@@ -14,7 +14,7 @@ namespace eval settled {
     variable sweep        {13 23.99e6 24.02e6}
     variable drive_levels {0.22 0.29}
     variable drive_width  0.03
-    variable drive_cycles 200
+    variable drive_cycles 300
     variable drive_window 100
     variable drive_steps  100
     variable drive_rounds 4
