@@ -152,3 +152,26 @@ machine. The trimrule bench was run twice.
 The trimproc bench adds the table's anchors of the added load, which are
 taken at tt, to the AC rule of each sample and corner. Drive runs there would
 take about eight minutes a sample.
+
+## 6. With the amplitude regulator
+
+With the regulator in the core, the drive currents of 1.1 and 1.3 mA and the
+transient presets of 1.05 and 1.35 mA all lie above the regulated swing, so
+-Re(Z) never reached Rm and the trimrule bench stopped with a secant below
+zero. The drives are now set per code from a swing (0.22 and 0.29 V at XI,
+Im = 2 w CL V1), the bracket is halved until it spans 3%, and the transients
+start 2% either side of the settled swing that the drives find. Each
+transient fails if PC moves by more than 60 mV over its window. The table
+below gives the trimrule bench at tt for each step (`signoff sim` of the
+trimrule bench, extracted bank, I_max 200 uA).
+
+| Step                                              | Error at 10 | Error at 60 | trim_rule |
+|---------------------------------------------------|-------------|-------------|-----------|
+| bracket narrowed at its interpolated point, 200 cycles a drive | -5.889 ppm | -0.611 ppm | 5.278 ppm |
+| bracket halved, 200 cycles a drive                | -5.408 ppm  | -0.599 ppm  | 4.809 ppm |
+| bracket halved, 300 cycles a drive                | +0.061 ppm  | +0.057 ppm  | 0.004 ppm |
+
+The interpolated point stalled on the I_max side, where -Re(Z) falls by over
+300 ohm within 25% of drive. At 200 cycles the node DC had not settled after
+the regulator cut the current from I_max, and the added load at code 10 came
+out at 0.149 pF against 0.088 pF at 300 cycles.
