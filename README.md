@@ -5,10 +5,12 @@ sg13_lv devices on one supply (1.08 to 1.32 V, -40 to 85 C). It starts on the
 minimum bank load, where the negative resistance is highest, and an
 amplitude-gated loop then raises a thermometer-coded cap_cmim bank on both
 crystal nodes, one code every 8 oscillator cycles, up to the static trim code.
-The bank then holds, RDY is asserted and the detector is switched off.
+The bank then holds, RDY is asserted and the detector is switched off. An
+amplitude regulator runs the core at about 300 uA while XI is small and cuts
+its current as XI reaches the regulated amplitude, near 250 mV.
 
 ```
- IBIAS --> bias --PB--> core (NMOS gm, PMOS source, Rb from XO to XI)
+ IBIAS --> bias --PB--> regulator --PC--> core (NMOS gm, PMOS source, Rb)
              |                XI o----+------------+----- crystal -----+----o XO
              +--NB--> detector <------+            |                   |
                         | DET                bank XI (63 units)  bank XO (63 units)
@@ -36,14 +38,15 @@ The macro has the pins below.
 
 Each leaf cell is an xschem schematic in `xschem/`, with the reason for each
 size beside its device. The levels above are SPICE: `spice/cisvel_analog.spice`
-wires the six cells and `spice/cisvel.spice` adds the loop logic, which is
+wires the seven cells and `spice/cisvel.spice` adds the loop logic, which is
 `rtl/cisvel_loop.sv` run in ngspice's d_cosim (Icarus) behind bridges with a
 standard cell's edges and output resistance.
 
 | Cell        | Contents                                                                 |
 |-------------|--------------------------------------------------------------------------|
 | cisvel_bias | NMOS diode on IBIAS, 1:1 mirror into a PMOS diode, 200 kohm and 2 pF on PB |
-| cisvel_core | 40/0.3 um NMOS at 100 uA, 40/2 um PMOS source, 275 kohm rhigh from XO to XI |
+| cisvel_alc  | XI peak-detected through a MIM against a replica offset by a fifth of a junction voltage, two-stage error amplifier steering the I_max reference, PC to the core source |
+| cisvel_core | 40/0.3 um NMOS, 40/2 um PMOS source on PC (300 uA at XI = 0), 275 kohm rhigh from XO to XI |
 | cisvel_bank | 63 units per node of 0.222 pF with a 4 um NMOS switch, 2.9 pF fixed MIM per node; drawn |
 | cisvel_det  | XI coupled by MIM onto the detector's own bias, source-follower peak detector against a replica, PMOS-pair comparator |
 | cisvel_sq   | MIM-coupled inverter self-biased through rhigh, two more inverters      |
