@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* model_core.spice  --  core and bias driven at the oscillation's phasors
+* model_core.spice  --  core, bias and regulator driven at the oscillation's phasors
 * ---------------------------------------------------------------------------
 
 .include benches/board.spice
@@ -15,8 +15,10 @@ vdd vdd 0 {vdd}
 xref ibias 0 reference
 xen en 0 drive level={vdd}
 xbias vdd 0 ibias en pb nb cisvel_bias
+xalc vdd 0 xi pb en pc cisvel_alc
+xcore vdd 0 xi xo pc cisvel_core
 xwpb pb 0 cparasitic C=20f
-xcore vdd 0 xi xo pb cisvel_core
+xwpc pc 0 cparasitic C=20f
 
 * drive levels
 alevels %vd([a 0 c 0 s 0]) levels
@@ -55,7 +57,8 @@ alter vacxo acmag = 0
 
 let period = 1 / fdrive
 let step = period / 100
-save v(xi) v(xo) i(vsxo) v(dcf)
+save v(xi) v(xo) i(vsxo) v(dcf) v(pc) v(xalc.vpk) v(xalc.vrf) v(xalc.vo1) v(xalc.vo2) i(vdd)
 tran $&step $&stop 0 $&step
 wrdata core_wave v(xi) v(xo) i(vsxo) v(dcf)
+wrdata core_alc v(pc) v(xalc.vpk) v(xalc.vrf) v(xalc.vo1) v(xalc.vo2) i(vdd)
 .endc

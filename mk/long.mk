@@ -2,16 +2,19 @@
 # long.mk  --  transistor runs too long for CI
 # ---------------------------------------------------------------------------
 
-LONG_CONFIG := long/cisvel_long.toml
+LONG_CONFIG  := long/cisvel_long.toml
+LONG_CORNERS := tt ss_hot
 
 .PHONY: settle startlong
 
 # clock settling after RDY, about two hours a corner
 settle: all
-	for corner in tt ss_hot; do \
+	for corner in $(LONG_CORNERS); do \
 	    signoff sim $(LONG_CONFIG) settle --corner $$corner --samples 0 --out build/long/settle_$$corner || exit 1; \
 	done
 
-# whole macro from 5 nA of motional current at tt, about 100 minutes
+# whole macro from 5 nA of motional current, about two hours a corner
 startlong: all
-	signoff sim $(LONG_CONFIG) startlong --corner tt --samples 0 --out build/long/startlong_tt
+	for corner in $(LONG_CORNERS); do \
+	    signoff sim $(LONG_CONFIG) startlong --corner $$corner --samples 0 --out build/long/startlong_$$corner || exit 1; \
+	done

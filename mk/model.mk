@@ -4,7 +4,7 @@
 
 MODEL_DIR    := build/model
 MODEL_PARAMS := tests/cases/model_params.txt
-MODEL_CELLS  := "cisvel_bias", "cisvel_core", "cisvel_bank", "cisvel_det", "cisvel_sq", "cisvel_por"
+MODEL_CELLS  := "cisvel_bias", "cisvel_alc", "cisvel_core", "cisvel_bank", "cisvel_det", "cisvel_sq", "cisvel_por"
 
 .PHONY: model model-record model-params
 

@@ -21,6 +21,7 @@ module cisvel_xo_model (
 
   localparam int CODES  = 64;
   localparam int POINTS = 32;
+  localparam real PI    = 3.14159265358979;
 
   // ---- parameters ---------------------------------------------------------
 
@@ -33,6 +34,7 @@ module cisvel_xo_model (
   real squarer_minimum;
   real step;
   int  nominal;
+  real regulator_lag;
 
   real current_sleep;
   real current_analog;
@@ -54,6 +56,8 @@ module cisvel_xo_model (
   real curve_gain      [POINTS];
   real curve_frequency [POINTS];
   real curve_swing     [POINTS];
+  real curve_supply    [POINTS];
+  real curve_phase     [POINTS];
 
   // squarer against XO's amplitude, from zero; the delay holds below the minimum
   int  squarer_points;
@@ -66,6 +70,7 @@ module cisvel_xo_model (
   real    motional;       // motional current envelope, A peak
   real    growth;         // d ln(Im)/dt, 1/s
   real    rn;             // |RN| at the present code and amplitude, ohm
+  real    regulated;      // XI amplitude as the regulator has followed it, V
   real    crystal;        // frequency at XO, Hz
   real    swing_amplitude; // XO amplitude, V
   real    delay;          // squarer delay, s
@@ -77,20 +82,21 @@ module cisvel_xo_model (
 
   // ---- parameter file -----------------------------------------------------
 
-  localparam int SCALARS = 12;
-  localparam int TABLES  = 15;
+  localparam int SCALARS = 13;
+  localparam int TABLES  = 17;
 
   bit scalar_seen [SCALARS];
   bit row_seen    [TABLES][CODES];
 
   string scalar_names [SCALARS] = '{
     "vdd", "lm", "rm", "initial_current", "wake", "trip", "squarer_minimum", "step",
-    "nominal", "current_sleep", "current_analog", "current_detector"};
+    "nominal", "current_sleep", "current_analog", "current_detector", "regulator_lag"};
 
-  // tables 0..6 run over every code, 7..11 over the nominal curve, 12..14 the squarer
+  // tables 0..6 run over every code, 7..13 over the nominal curve, 14..16 the squarer
   string table_names [TABLES] = '{
     "rn_small", "rn_trip", "gain_small", "gain_trip", "frequency_small", "frequency_trip", "swing",
-    "curve_amplitude", "curve_rn", "curve_gain", "curve_frequency", "curve_swing",
+    "curve_amplitude", "curve_rn", "curve_gain", "curve_frequency", "curve_swing", "curve_supply",
+    "curve_phase",
     "squarer_amplitude", "squarer_delay", "squarer_current"};
 
   function automatic int scalar_id(input string name);
@@ -138,6 +144,7 @@ module cisvel_xo_model (
       9:  current_sleep = value;
       10: current_analog = value;
       11: current_detector = value;
+      12: regulator_lag = value;
     endcase
   endtask
 
@@ -155,9 +162,11 @@ module cisvel_xo_model (
       9:  curve_gain[index] = value;
       10: curve_frequency[index] = value;
       11: curve_swing[index] = value;
-      12: squarer_amplitude[index] = value;
-      13: squarer_delay[index] = value;
-      14: squarer_current[index] = value;
+      12: curve_supply[index] = value;
+      13: curve_phase[index] = value;
+      14: squarer_amplitude[index] = value;
+      15: squarer_delay[index] = value;
+      16: squarer_current[index] = value;
     endcase
   endtask
 
@@ -221,11 +230,12 @@ module cisvel_xo_model (
     for (int i = 0; i < 7; i++)
       for (int c = 0; c < CODES; c++)
         if (!row_seen[i][c]) fail($sformatf("%s has no code %0d", table_names[i], c));
-    table_rows(7, 11, curve_points);
-    table_rows(12, 14, squarer_points);
+    table_rows(7, 13, curve_points);
+    table_rows(14, 16, squarer_points);
 
     if (lm <= 0 || rm <= 0 || initial_current <= 0 || trip <= 0 || step <= 0 || vdd <= 0)
       fail("lm, rm, initial_current, trip, step and vdd must be positive");
+    if (regulator_lag < 0) fail("regulator_lag must not be negative");
     if (nominal < 0 || nominal >= CODES) fail("nominal code outside the bank");
     for (int c = 0; c < CODES; c++)
       if (gain_small[c] <= 0 || gain_trip[c] <= 0 || frequency_small[c] <= 0
@@ -244,21 +254,26 @@ module cisvel_xo_model (
   // ---- amplitude dependence -----------------------------------------------
 
   // Linear in amplitude between the points of a table, held beyond its ends.
-  // Tables 0..3 are the nominal curve's rn, gain, frequency and swing, 4 and 5
-  // the squarer's delay and current against XO's amplitude.
+  // Tables 0..3, 6 and 7 are the nominal curve's rn, gain, frequency, swing,
+  // supply and XO's phase, 4 and 5 the squarer's delay and current against
+  // XO's amplitude.
   function automatic real lookup(input int which, input real v);
     int  count;
+    bit  squarer;
     real x0, x1, y0, y1;
-    count = which >= 4 ? squarer_points : curve_points;
+    squarer = which == 4 || which == 5;
+    count = squarer ? squarer_points : curve_points;
     for (int k = 0; k < count; k++) begin
-      x1 = which >= 4 ? squarer_amplitude[k] : curve_amplitude[k];
+      x1 = squarer ? squarer_amplitude[k] : curve_amplitude[k];
       case (which)
         0:       y1 = curve_rn[k];
         1:       y1 = curve_gain[k];
         2:       y1 = curve_frequency[k];
         3:       y1 = curve_swing[k];
         4:       y1 = squarer_delay[k];
-        default: y1 = squarer_current[k];
+        5:       y1 = squarer_current[k];
+        6:       y1 = curve_supply[k];
+        default: y1 = curve_phase[k];
       endcase
       if (v <= x1) return k == 0 ? y1 : y0 + (y1 - y0) * (v - x0) / (x1 - x0);
       x0 = x1;
@@ -268,35 +283,43 @@ module cisvel_xo_model (
   endfunction
 
   // Up to the trip amplitude a code goes from its small-signal value to its
-  // trip value in the square of the amplitude, as the core's third-order term
-  // compresses it. Beyond the trip it follows the nominal code's curve in
-  // proportion, which holds the value where no curve was given.
+  // trip value in the square of the amplitude v, as the core's third-order
+  // term compresses it. Beyond the trip it follows the nominal code's curve
+  // in proportion, which holds the value where no curve was given. The
+  // nominal curve carries the regulator, so it is read at the regulator's
+  // lagging amplitude vr.
   function automatic real at_amplitude(input real at_zero, input real at_trip, input real v,
-                                       input int which);
+                                       input real vr, input int which);
     if (v <= trip) return at_zero + (at_trip - at_zero) * (v / trip) * (v / trip);
     if (curve_points == 0) return at_trip;
-    return at_trip * lookup(which, v) / lookup(which, trip);
+    return at_trip * lookup(which, vr) / lookup(which, trip);
   endfunction
 
-  function automatic real rn_at(input int c, input real v);
-    if (c == nominal && curve_points > 0) return lookup(0, v);
-    return at_amplitude(rn_small[c], rn_trip[c], v, 0);
+  function automatic real rn_at(input int c, input real v, input real vr);
+    if (c == nominal && curve_points > 0) return lookup(0, vr);
+    return at_amplitude(rn_small[c], rn_trip[c], v, vr, 0);
   endfunction
 
-  function automatic real gain_at(input int c, input real v);
-    if (c == nominal && curve_points > 0) return lookup(1, v);
-    return at_amplitude(gain_small[c], gain_trip[c], v, 1);
+  function automatic real gain_at(input int c, input real v, input real vr);
+    if (c == nominal && curve_points > 0) return lookup(1, vr);
+    return at_amplitude(gain_small[c], gain_trip[c], v, vr, 1);
   endfunction
 
-  function automatic real frequency_at(input int c, input real v);
-    if (c == nominal && curve_points > 0) return lookup(2, v);
-    return at_amplitude(frequency_small[c], frequency_trip[c], v, 2);
+  function automatic real frequency_at(input int c, input real v, input real vr);
+    if (c == nominal && curve_points > 0) return lookup(2, vr);
+    return at_amplitude(frequency_small[c], frequency_trip[c], v, vr, 2);
   endfunction
 
   // XO's amplitude over XI's
-  function automatic real swing_at(input int c, input real v);
-    if (c == nominal && curve_points > 0) return lookup(3, v);
-    return at_amplitude(swing[c], swing[c], v, 3);
+  function automatic real swing_at(input int c, input real v, input real vr);
+    if (c == nominal && curve_points > 0) return lookup(3, vr);
+    return at_amplitude(swing[c], swing[c], v, vr, 3);
+  endfunction
+
+  // Core, bias and regulator supply over its value at rest
+  function automatic real supply_at(input real vr);
+    if (curve_points == 0) return 0.0;
+    return lookup(6, vr) - curve_supply[0];
   endfunction
 
   // ---- envelope -----------------------------------------------------------
@@ -306,11 +329,12 @@ module cisvel_xo_model (
     loaded = 1'b1;
     motional = initial_current;
     code = 0;
-    amplitude = motional * gain_at(0, 0.0);
-    rn = rn_at(0, amplitude);
-    crystal = frequency_at(0, amplitude);
+    amplitude = motional * gain_at(0, 0.0, 0.0);
+    regulated = amplitude;
+    rn = rn_at(0, amplitude, regulated);
+    crystal = frequency_at(0, amplitude, regulated);
     frequency = crystal;
-    swing_amplitude = amplitude * swing_at(0, amplitude);
+    swing_amplitude = amplitude * swing_at(0, amplitude, regulated);
     delay = lookup(4, swing_amplitude);
     growth = 0.0;
     charge = 0.0;
@@ -326,7 +350,15 @@ module cisvel_xo_model (
   // d Im/dt = Im (|RN| - Rm) / (2 Lm), taken exactly over each step
   initial begin
     real previous_delay;
+    real previous_phase;
+    real phase;
+    real turn;
+    int  previous_code;
+    real follow;
     wait (loaded);
+    follow = regulator_lag > 0.0 ? 1.0 - $exp(-step / regulator_lag) : 1.0;
+    phase = 0.0;
+    previous_code = -1;
     forever begin
       #(step * 1e9);
       code = $countones(t);
@@ -335,21 +367,28 @@ module cisvel_xo_model (
         motional = initial_current;
         growth = 0.0;
       end else if ($realtime - enabled_at >= wake * 1e9) begin
-        rn = rn_at(code, amplitude);
+        rn = rn_at(code, amplitude, regulated);
         growth = (rn - rm) / (2.0 * lm);
         motional = motional * $exp(growth * step);
       end else
         growth = 0.0;
 
-      amplitude = motional * gain_at(code, amplitude);
-      crystal = frequency_at(code, amplitude);
-      swing_amplitude = amplitude * swing_at(code, amplitude);
+      amplitude = motional * gain_at(code, amplitude, regulated);
+      regulated = regulated + (amplitude - regulated) * follow;
+      crystal = frequency_at(code, amplitude, regulated);
+      swing_amplitude = amplitude * swing_at(code, amplitude, regulated);
 
-      // The squarer's delay moves with the amplitude, so the clock runs off
-      // XO's frequency by the delay's rate of change while the envelope moves.
+      // The squarer's delay moves with the amplitude, and at the nominal code
+      // XO's phase against the motional current turns as the core's Gm
+      // falls, so the clock runs off the crystal's frequency by both rates
+      // while the envelope moves.
       previous_delay = delay;
       delay = lookup(4, swing_amplitude);
-      frequency = crystal * (1.0 - (delay - previous_delay) / step);
+      previous_phase = phase;
+      phase = code == nominal && curve_points > 0 ? lookup(7, regulated) : 0.0;
+      turn = code == nominal && previous_code == nominal ? (phase - previous_phase) / (2.0 * PI * step) : 0.0;
+      previous_code = code;
+      frequency = crystal * (1.0 - (delay - previous_delay) / step) + turn;
 
       running = en && swing_amplitude >= squarer_minimum;
       det = en && deten && amplitude >= trip;
@@ -358,7 +397,8 @@ module cisvel_xo_model (
       if (!en)
         idd = current_sleep;
       else
-        idd = current_analog + lookup(5, swing_amplitude) + (deten ? current_detector : 0.0);
+        idd = current_analog + supply_at(regulated) + lookup(5, swing_amplitude)
+              + (deten ? current_detector : 0.0);
       if (en) charge = charge + idd * step;
     end
   end

@@ -38,3 +38,12 @@ dict for {name value} $params {
     }
 }
 puts [format "bench_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+# ---- regulator drift ------------------------------------------------------
+
+# Every check transient starts with the regulator settled for its preset,
+# so PC must hold over the fitted cycles.
+foreach name {0 nom third twothirds settled} {
+    set drift [expr {1e-3 * [dict get $extracted checks check_${name}_pc_drift_mv]}]
+    wave::drift_within "PC in the $name check" $drift $model::pc_bound
+}

@@ -5,9 +5,13 @@
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] settled_gm.tcl]
 
-# The core's drive levels settle for 30 cycles and are measured over 10. The
-# nominal code's curve runs at these multiples of the trip amplitude, which
-# must include 1.0 and reach past the settled amplitude.
+# Drive levels below the regulation band settle for 30 cycles and are
+# measured over 10. Inside the band the regulator's filters and the servo
+# need longer, so those levels settle for at least 120 cycles and are
+# measured over 30. A coarse pass over multiples of the trip finds the band
+# first. The nominal code's curve runs at the multiples below of the trip
+# (1.0 must be among them), then over the band in multiples of the
+# regulated amplitude A_reg.
 namespace eval model {
     variable pi       3.14159265358979
     variable lm       $::xtal::lm
@@ -15,8 +19,13 @@ namespace eval model {
     variable fdrive   24e6
     variable settle   30
     variable measure  10
+    variable zero     30
     variable sweep    {13 23.99e6 24.02e6}
-    variable curve    {0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0}
+    variable coarse      {1.6 2.0 2.4 2.8}
+    variable coarse_hold {60 10}
+    variable below       {0.5 1.0}
+    variable band        {0.8 0.86 0.92 0.98 1.04 1.1}
+    variable band_hold   {120 30}
 }
 
 # ---- phasors --------------------------------------------------------------
@@ -93,27 +102,31 @@ proc model::read_point {path} {
 
 # ---- core compression -----------------------------------------------------
 
-# Drive levels {amplitude ratio}, ratio being V(XO)/V(XI) as {re im}, as rows
-# {t a c s} of the filesource in benches/model_core.spice. Each level ramps
-# in over 2 cycles and holds for the settling and measuring cycles. Returns
-# {rows windows}, a window {t0 t1} for each level.
+# Drive levels {amplitude ratio ?settle measure?}, ratio being V(XO)/V(XI)
+# as {re im}, as rows {t a c s} of the filesource in
+# benches/model_core.spice. The drive starts at zero for the zero cycles.
+# Each level ramps in over 2 cycles and holds for its settling and measuring
+# cycles. Returns {rows windows}, a window {t0 t1} for the zero level and
+# then for each level.
 proc model::drive_rows {levels period} {
     variable settle
     variable measure
-    set rows [list {0 0 0 0}]
-    set t [expr {5 * $period}]
-    lappend rows [list $t 0 0 0]
-    set windows {}
+    variable zero
+    set t [expr {$zero * $period}]
+    set rows [list {0 0 0 0} [list $t 0 0 0]]
+    set windows [list [list [expr {$t - $measure * $period}] $t]]
     foreach level $levels {
-        lassign $level a ratio
+        lassign $level a ratio hold measured
+        if {$hold eq ""} { set hold $settle }
+        if {$measured eq ""} { set measured $measure }
         lassign $ratio rr ri
         set c [expr {$a * $rr}]
         set s [expr {-$a * $ri}]
         set t [expr {$t + 2 * $period}]
         lappend rows [list $t $a $c $s]
-        set t [expr {$t + ($settle + $measure) * $period}]
+        set t [expr {$t + ($hold + $measured) * $period}]
         lappend rows [list $t $a $c $s]
-        lappend windows [list [expr {$t - $measure * $period}] $t]
+        lappend windows [list [expr {$t - $measured * $period}] $t]
     }
     list $rows $windows
 }
@@ -140,12 +153,15 @@ proc model::solve_compression {v1 v2 current y21 y22} {
     list $dgm $dgd
 }
 
-# One run of benches/model_core.spice through the levels; returns a list of
-# dicts {amplitude dgm dgd xi xo current dc} and the small-signal gm.
+# One run of benches/model_core.spice through the levels. Returns {result
+# gm rest}: result a list of dicts {amplitude dgm dgd xi xo current dc
+# supply pc vpk vrf vo1 vo2 pc_drift pc_time}, one a level, gm the
+# small-signal gm and rest the supply current at zero drive. pc_drift is
+# PC's level change over the measuring window and pc_time the 63% time of
+# PC's move since the level began.
 proc model::compression {name levels} {
     variable fdrive
     set dir [bench::env SIGNOFF_DIR]
-    set period [expr {1.0 / $fdrive}]
     lassign [model::drive_rows $levels $period] rows windows
 
     # a filesource starts over after its last row, so the last level is held
@@ -161,19 +177,63 @@ proc model::compression {name levels} {
     set y22 [model::read_point [file join $dir core_y22]]
     set wave [xtal::read_table [file join $dir core_wave] 8]
     set wave [lmap row $wave {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 5] [lindex $row 7]}]
+    set alc [xtal::read_table [file join $dir core_alc] 12]
+    set alc [lmap row $alc {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 5] \
+                                 [lindex $row 7] [lindex $row 9] [expr {-[lindex $row 11]}]}]
 
+    lassign [lindex $windows 0] t0 t1
+    set rest [model::window_mean $alc 6 $t0 $t1]
     set result {}
-    foreach level $levels window $windows {
+    set began $t1
+    foreach level $levels window [lrange $windows 1 end] {
         lassign $window t0 t1
         set v1 [model::fundamental $wave 1 $fdrive $t0 $t1]
         set v2 [model::fundamental $wave 2 $fdrive $t0 $t1]
         set current [model::fundamental $wave 3 $fdrive $t0 $t1]
         lassign [model::solve_compression $v1 $v2 $current $y21 $y22] dgm dgd
-        set dc [wave::mean_after [lmap row $wave {if {[lindex $row 0] > $t1} break; set row}] 4 $t0]
-        lappend result [dict create amplitude [model::magnitude $v1] dgm $dgm dgd $dgd \
-                            xi $v1 xo $v2 current $current dc $dc]
+        set figure [dict create amplitude [model::magnitude $v1] dgm $dgm dgd $dgd \
+                        xi $v1 xo $v2 current $current dc [model::window_mean $wave 4 $t0 $t1]]
+        foreach key {pc vpk vrf vo1 vo2 supply} col {1 2 3 4 5 6} {
+            dict set figure $key [model::window_mean $alc $col $t0 $t1]
+        }
+        set span [lmap row $alc {
+            if {[lindex $row 0] < $began - 2 * $period} continue
+            if {[lindex $row 0] > $t1} break
+            set row
+        }]
+        dict set figure pc_drift [wave::level_change $span 1 $t0 $t1 $period]
+        dict set figure pc_time [wave::step_time $span 1 $began $t1 $period]
+        lappend result $figure
+        set began $t1
     }
-    list $result [lindex $y21 0]
+    list $result [lindex $y21 0] $rest
+}
+
+# Mean of column col over rows with t0 <= t <= t1.
+proc model::window_mean {rows col t0 t1} {
+    set sum 0.0
+    set count 0
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $t0} continue
+        if {$t > $t1} break
+        set sum [expr {$sum + [lindex $row $col]}]
+        incr count
+    }
+    if {$count == 0} { error "no points between $t0 and $t1" }
+    expr {$sum / $count}
+}
+
+# The steady regulator nodes and DC of a compression result, interpolated
+# at amplitude a between its levels, which must rise in amplitude. Returns
+# a dict {pc vpk vrf vo1 vo2 dc}.
+proc model::steady_nodes {levels a} {
+    set amplitudes [lmap level $levels {dict get $level amplitude}]
+    set nodes [dict create]
+    foreach key {pc vpk vrf vo1 vo2 dc} {
+        dict set nodes $key [model::interpolate $amplitudes [lmap level $levels {dict get $level $key}] $a]
+    }
+    return $nodes
 }
 
 # ---- AC tables ------------------------------------------------------------
@@ -195,13 +255,15 @@ proc model::phasor_at {rows f re im} {
 }
 
 # Resonance with the arm from rows {f re(z) im(z) f re(xi) im(xi) [f re(xo) im(xo)]}:
-# a dict of f, rn (-Re Z there), gain |V(XI)/Im| and ratio V(XO)/V(XI) as {re im}.
+# a dict of f, rn (-Re Z there), gain |V(XI)/Im|, ratio V(XO)/V(XI) as {re im}
+# and phase, the angle of V(XO)/Im in radians.
 proc model::resonance {rows} {
     lassign [xtal::arm_resonance [lmap row $rows {lrange $row 0 2}]] f rn
     set z [model::phasor_at $rows $f 1 2]
     set xi [model::phasor_at $rows $f 4 5]
     set xo [settled::sub $xi $z]
-    dict create f $f rn $rn gain [model::magnitude $xi] ratio [settled::div $xo $xi]
+    dict create f $f rn $rn gain [model::magnitude $xi] ratio [settled::div $xo $xi] \
+        phase [expr {atan2([lindex $xo 1], [lindex $xo 0])}]
 }
 
 # ---- arm impedance per code -----------------------------------------------
@@ -362,17 +424,30 @@ proc model::supply {name} {
 # ---- transient check ------------------------------------------------------
 
 # A run of benches/model_tran.spice at a static code from a preset motional
-# current, the nodes' DC at dc. Returns the rows {t xi im idd}.
-proc model::tran {name tag code ipre dc cycles deten} {
+# current, the nodes' DC at dc and the regulator's nodes held at nodes (a
+# dict that may hold pc vpk vrf vo1 vo2) for the operating point. Returns
+# the rows {t xi im idd pc icore vpk vrf vo1 vo2}.
+proc model::tran {name tag code ipre dc cycles deten {nodes {}}} {
     set dir [bench::env SIGNOFF_DIR]
-    set params [dict create code $code ipre $ipre dc $dc cycles $cycles deten_level $deten tag $tag]
+    set fh [open [file join $dir modeltran_nodes.spice] w]
+    puts $fh "* regulator nodes at their steady values for the preset"
+    foreach {key node} {pc xdut.pc vpk xdut.xalc.vpk vrf xdut.xalc.vrf vo1 xdut.xalc.vo1 vo2 xdut.xalc.vo2} {
+        if {[dict exists $nodes $key]} { puts $fh [format ".ic v(%s)=%.6f" $node [dict get $nodes $key]] }
+    }
+    close $fh
+    set params [dict create code $code ipre $ipre xdc $dc cycles $cycles deten_level $deten tag $tag]
     bench::run $name $params benches/model_tran.spice
-    set table [xtal::read_table [file join $dir modeltran_$tag] 6]
-    lmap row $table {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 5]}
+    set table [xtal::read_table [file join $dir modeltran_$tag] 18]
+    lmap row $table {
+        set kept [list [lindex $row 0]]
+        foreach col {1 3 5 7 9 11 13 15 17} { lappend kept [lindex $row $col] }
+        set kept
+    }
 }
 
-# Growth rate, RN (Rm + 2 Lm growth), frequency and mean XI amplitude over
-# the cycles from first to last.
+# Growth rate, RN (Rm + 2 Lm growth), frequency, XI's fundamental amplitude,
+# PC's mean and level change, and the mean core current over the cycles
+# from first to last.
 proc model::tran_figures {rows first last} {
     variable lm
     variable rm
@@ -381,9 +456,10 @@ proc model::tran_figures {rows first last} {
     set t0 [expr {$first * $period}]
     set t1 [expr {$last * $period}]
     lassign [settled::tran_frequency [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] 1 $t0 $t1] f growth
-    set middle [expr {0.5 * ($t0 + $t1)}]
-    set amplitude [wave::amplitude $rows 1 [expr {$middle - 0.5 * $period}] [expr {$middle + 0.5 * $period}]]
-    dict create growth $growth rn [expr {$rm + 2.0 * $lm * $growth}] f $f amplitude $amplitude
+    set amplitude [model::magnitude [model::fundamental $rows 1 $fdrive $t0 $t1]]
+    dict create growth $growth rn [expr {$rm + 2.0 * $lm * $growth}] f $f amplitude $amplitude \
+        pc [model::window_mean $rows 4 $t0 $t1] pc_drift [wave::level_change $rows 4 $t0 $t1 $period] \
+        core [model::window_mean $rows 5 $t0 $t1]
 }
 
 # Linear interpolation of ys over rising xs at x, held beyond the ends.
@@ -408,23 +484,90 @@ proc model::crossing {xs ys level} {
 
 # ---- all parameters -------------------------------------------------------
 
+# A check's PC may move by 15 mV over its fitted cycles. From the peak
+# detector to PC the regulator has a gain of about 10, so this stands for
+# about 1.5 mV of XI's peak (0.6% of A_reg) and about 10% of the regulated
+# core current. The check at A_reg cannot hold PC closer, because 1 mV of
+# error in the hold node's start already moves PC by some 10 mV.
 namespace eval model {
     variable initial_current 5e-9
     variable model_step      50e-9
     variable check_cycles    {10 40}
+    variable settled_cycles  {30 60}
+    variable regulated_cycles {10 30}
+    variable pc_bound        15e-3
+}
+
+# RN's slope against amplitude where a curve {amplitudes rns} falls
+# through Rm, from the two points that bracket it.
+proc model::crossing_slope {amplitudes rns} {
+    variable rm
+    foreach a0 [lrange $amplitudes 0 end-1] a1 [lrange $amplitudes 1 end] \
+            r0 [lrange $rns 0 end-1] r1 [lrange $rns 1 end] {
+        if {$r0 > $rm && $r1 <= $rm} { return [expr {($r1 - $r0) / ($a1 - $a0)}] }
+    }
+    error "the curve never falls through Rm"
+}
+
+# One short regulated run of the analog top at the nominal code from
+# amplitude a, the regulator's nodes and the DC interpolated on the coarse
+# levels and their folded points. Returns its figures as model::tran_figures.
+proc model::regulated_run {levels points a nom first last index} {
+    set nodes [model::steady_nodes $levels $a]
+    set amplitudes [lmap level $levels {dict get $level amplitude}]
+    set gain [model::interpolate $amplitudes [lmap point [lrange $points 1 end] {dict get $point gain}] $a]
+    set rows [model::tran regulated_$index [expr {5 + $index}] $nom [expr {$a / $gain}] [dict get $nodes dc] $last 0 $nodes]
+    model::tran_figures $rows $first $last
+}
+
+# The two runs {amplitude rn ...} nearest each other that lie on either side
+# of Rm, lower amplitude first.
+proc model::bracketing_runs {runs} {
+    variable rm
+    set best ""
+    foreach first $runs {
+        foreach second $runs {
+            set a0 [dict get $first amplitude]
+            set a1 [dict get $second amplitude]
+            if {$a0 >= $a1 || !([dict get $first rn] > $rm && [dict get $second rn] <= $rm)} continue
+            if {$best eq "" || $a1 - $a0 < [lindex $best 0]} { set best [list [expr {$a1 - $a0}] $first $second] }
+        }
+    }
+    if {$best eq ""} { error "no two runs bracket Rm" }
+    lrange $best 1 2
+}
+
+# Regulated amplitude from runs {amplitude rn ...}: RN interpolated to Rm
+# between the bracketing runs.
+proc model::bracketed {runs} {
+    variable rm
+    lassign [model::bracketing_runs $runs] first second
+    set a0 [dict get $first amplitude]
+    set a1 [dict get $second amplitude]
+    set r0 [dict get $first rn]
+    set r1 [dict get $second rn]
+    expr {$a0 + ($a1 - $a0) * ($r0 - $rm) / ($r0 - $r1)}
 }
 
 # Every block run of the model at the corner of the run folder. Returns a
 # dict {params checks}: params holds scalars and lists (per code, or per
-# point of the nominal curve and the squarer table), checks the transient
-# checks at code 0 and the nominal code.
+# point of the nominal curve and the squarer table), checks the figures of
+# the regulated run, the core runs and the transient checks.
 proc model::extract {} {
     variable lm
     variable rm
-    variable curve
+    variable fdrive
+    variable coarse
+    variable coarse_hold
+    variable below
+    variable band
+    variable band_hold
     variable initial_current
     variable model_step
     variable check_cycles
+    variable settled_cycles
+    variable regulated_cycles
+    variable pc_bound
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::env SIGNOFF_VDD]
     set nom [bench::nom]
@@ -435,29 +578,98 @@ proc model::extract {} {
     set low [model::resonance [xtal::read_table [file join $dir gain_min] 6]]
     set high [model::resonance [xtal::read_table [file join $dir gain_nom] 6]]
 
-    # compression at the trip amplitude with XO as at code 0 and at the
-    # nominal code, then up the nominal code's curve
-    set levels [list [list $trip [dict get $low ratio]] [list $trip [dict get $high ratio]]]
-    foreach multiple $curve {
-        lappend levels [list [expr {$multiple * $trip}] [dict get $high ratio]]
+    # ---- regulated point ------------------------------------------------
+
+    # coarse pass at the nominal code for a first regulated amplitude
+    set levels [lmap multiple $coarse {list [expr {$multiple * $trip}] [dict get $high ratio] {*}$coarse_hold}]
+    lassign [model::compression core_coarse $levels] rough
+    lassign [model::ac modelac_coarse {0 0 0 0} [lmap point $rough {model::fold $point}] 0] - rough_points
+    set rough_amplitudes [lmap point $rough {dict get $point amplitude}]
+    set rough_rn [lmap point [lrange $rough_points 1 end] {dict get $point rn}]
+    if {[lindex $rough_rn 0] <= $rm} { error "RN is under Rm already at [lindex $coarse 0] times the trip" }
+    if {[catch {model::crossing $rough_amplitudes $rough_rn $rm} guess]} {
+        error "the coarse levels up to [lindex $coarse end] times the trip do not reach the regulated point"
     }
-    lassign [model::compression core $levels] core gm
-    set fold [concat [model::fold [lindex $core 0]] [model::fold [lindex $core 1]]]
-    set pairs [lmap point [lrange $core 2 end] {model::fold $point}]
+    set rough_ratios [lmap point [lrange $rough_points 1 end] {dict get $point ratio}]
+
+    # Short regulated runs, the regulator's nodes as the coarse pass left
+    # them. The coarse levels rise faster than PC settles, which reads A_reg
+    # 7 to 12% high, so the search starts 8% under the coarse crossing and
+    # steps by growing steps until two runs bracket Rm. A_reg is interpolated
+    # between them, and once more after a run there if they lie more than
+    # 2.5% apart. Above A_reg the core sits near I_min and RN no longer
+    # depends on the amplitude, so no slope is taken from one run. The slow
+    # DC of XI and XO is still settling in these runs, so their PC drift is
+    # printed and not bounded.
+    lassign $regulated_cycles first last
+    set runs {}
+    set a [expr {0.92 * $guess}]
+    foreach step {0.05 0.08 0.12 ""} {
+        lappend runs [model::regulated_run $rough $rough_points $a $nom $first $last [llength $runs]]
+        if {[llength $runs] > 1 && ![catch {model::bracketed $runs} areg]} break
+        if {$step eq ""} { error "four regulated runs from [format %.1f [expr {1e3 * $a}]] mV do not bracket Rm" }
+        set a [expr {$a * ([dict get [lindex $runs end] rn] > $rm ? 1.0 + $step : 1.0 - $step)}]
+    }
+    lassign [model::bracketing_runs $runs] below_run above_run
+    if {[dict get $above_run amplitude] - [dict get $below_run amplitude] > 0.025 * $areg} {
+        lappend runs [model::regulated_run $rough $rough_points $areg $nom $first $last [llength $runs]]
+        set areg [model::bracketed $runs]
+    }
+    set regulated [lindex $runs 0]
+    if {0.8 * $areg <= $trip} { error "the trip lies inside the regulation band" }
+
+    # Each band level is held for five of the regulator's time constants,
+    # as the coarse levels show it, and at least the band's own hold.
+    set coarse_lag 0.0
+    foreach point $rough { set coarse_lag [expr {max($coarse_lag, [dict get $point pc_time])}] }
+    set band_settle [expr {max([lindex $band_hold 0], int(ceil(5.0 * $coarse_lag * $fdrive)))}]
+
+    # ---- compression ----------------------------------------------------
+
+    # At the trip amplitude with XO as at code 0 and at the nominal code,
+    # then up the nominal code's curve into the band. Near A_reg the
+    # small-signal XO phasor is far from the oscillation's (about 47 degrees
+    # at tt), which moves the servo's DC and the regulator's nodes, so from
+    # the first coarse level on XO follows the coarse pass's folded network.
+    # Its phasor is held at A_reg's above it, because it turns to antiphase
+    # with XI there and gm and drain conductance could no longer be split.
+    set curve [lmap multiple $below {expr {$multiple * $trip}}]
+    if {0.8 * $areg > 1.3 * $trip} { lappend curve [expr {0.5 * ($trip + 0.8 * $areg)}] }
+    set levels [list [list $trip [dict get $low ratio]]]
+    foreach a $curve {
+        lappend levels [list $a [model::drive_ratio [expr {min($a, $areg)}] $rough_amplitudes $rough_ratios [dict get $high ratio]]]
+    }
+    foreach multiple $band {
+        set a [expr {$multiple * $areg}]
+        lappend curve $a
+        set ratio [model::drive_ratio [expr {min($a, $areg)}] $rough_amplitudes $rough_ratios [dict get $high ratio]]
+        lappend levels [list $a $ratio $band_settle [lindex $band_hold 1]]
+    }
+    lassign [model::compression core $levels] core gm rest
+    set on_curve [lrange $core 1 end]
+    set at_trip [lsearch -real $below 1.0]
+    set fold [concat [model::fold [lindex $core 0]] [model::fold [lindex $on_curve $at_trip]]]
+    set pairs [lmap point $on_curve {model::fold $point}]
     lassign [model::ac modelac $fold $pairs] codes points
 
     # squarer, wake and supply
     set squarer [model::squarer squarer [dict get $found xo_dc]]
     set supply [model::supply supply]
 
-    # parameters
+    # ---- parameters -----------------------------------------------------
+
+    # the regulator's lag is the slowest 63% time of PC over the band
+    set band_points [lrange $on_curve end-[expr {[llength $band] - 1}] end]
+    set lag 0.0
+    foreach point $band_points { set lag [expr {max($lag, [dict get $point pc_time])}] }
+
     set params [dict create vdd $vdd lm $lm rm $rm initial_current $initial_current \
                     wake [dict get $supply wake] trip $trip \
                     squarer_minimum [model::squarer_minimum $squarer] \
-                    step $model_step nominal $nom]
-    set rest [dict get [lindex $squarer 0] current]
+                    step $model_step nominal $nom regulator_lag $lag]
+    set squarer_rest [dict get [lindex $squarer 0] current]
     dict set params current_sleep [dict get $supply sleep]
-    dict set params current_analog [expr {[dict get $supply idle] - $rest}]
+    dict set params current_analog [expr {[dict get $supply idle] - $squarer_rest}]
     dict set params current_detector [expr {[dict get $supply active] - [dict get $supply idle]}]
     foreach key {rn_small rn_trip gain_small gain_trip frequency_small frequency_trip swing} {
         dict set params $key {}
@@ -473,11 +685,13 @@ proc model::extract {} {
         dict lappend params frequency_trip [dict get $tripped f]
         dict lappend params swing [model::magnitude [dict get $small ratio]]
     }
-    dict set params curve_amplitude [concat 0 [lmap point [lrange $core 2 end] {dict get $point amplitude}]]
+    dict set params curve_amplitude [concat 0 [lmap point $on_curve {dict get $point amplitude}]]
     foreach key {rn gain f} name {curve_rn curve_gain curve_frequency} {
         dict set params $name [lmap point $points {dict get $point $key}]
     }
     dict set params curve_swing [lmap point $points {model::magnitude [dict get $point ratio]}]
+    dict set params curve_supply [concat $rest [lmap point $on_curve {dict get $point supply}]]
+    dict set params curve_phase [model::unwrap [lmap point $points {dict get $point phase}]]
     # the delay below the minimum is held at the minimum's
     set minimum [dict get $params squarer_minimum]
     set held [dict get [lsearch -inline -index 1 -real $squarer $minimum] delay]
@@ -487,66 +701,87 @@ proc model::extract {} {
     }]
     dict set params squarer_current [lmap figure $squarer {dict get $figure current}]
 
-    # compression figures for the record
-    set checks [dict create gm $gm]
-    set tags {trip_0 trip_nom}
+    # ---- figures for the record -----------------------------------------
+
+    set amplitudes [dict get $params curve_amplitude]
+    set settled [model::crossing $amplitudes [dict get $params curve_rn] $rm]
+    set slope [model::crossing_slope $amplitudes [dict get $params curve_rn]]
+    set checks [dict create gm $gm \
+        coarse_areg_mv [expr {1e3 * $guess}] \
+        areg_mv [expr {1e3 * $areg}] \
+        fold_areg_mv [expr {1e3 * $settled}] \
+        regulated_runs [llength $runs] \
+        regulated_pc_drift_mv [expr {1e3 * [dict get $regulated pc_drift]}] \
+        regulator_lag_us [expr {1e6 * $lag}] \
+        coarse_lag_us [expr {1e6 * $coarse_lag}] \
+        band_settle_cycles $band_settle \
+        envelope_tau_us [expr {1e6 * 2.0 * $lm / ($settled * abs($slope))}]]
+    set drift 0.0
+    foreach point $on_curve { set drift [expr {max($drift, abs([dict get $point pc_drift]))}] }
+    dict set checks core_pc_drift_mv [expr {1e3 * $drift}]
+    set tags {trip_0}
     for {set k 1} {$k <= [llength $curve]} {incr k} { lappend tags curve_$k }
     foreach point $core tag $tags {
         dict set checks ${tag}_amplitude [dict get $point amplitude]
         dict set checks ${tag}_gm_ratio [expr {1.0 + [dict get $point dgm] / $gm}]
         dict set checks ${tag}_drain [dict get $point dgd]
         dict set checks ${tag}_dc [dict get $point dc]
+        dict set checks ${tag}_pc [dict get $point pc]
+        dict set checks ${tag}_supply_ua [expr {1e6 * [dict get $point supply]}]
     }
 
-    # transient checks at the trip amplitude, code 0 as during the ramp and
-    # the nominal code as after RDY, and at the nominal code's settled point
-    set amplitudes [dict get $params curve_amplitude]
-    set settled [model::crossing $amplitudes [dict get $params curve_rn] $rm]
-    set dcs [lmap point [lrange $core 2 end] {dict get $point dc}]
-    set expected_settled [dict create \
-        rn $rm \
-        gain [model::interpolate $amplitudes [dict get $params curve_gain] $settled] \
-        f [model::interpolate $amplitudes [dict get $params curve_frequency] $settled]]
-    # and at a third and two thirds of the way from the trip to it
-    set between {}
-    foreach part {0.333 0.667} {
-        set a [expr {$trip + $part * ($settled - $trip)}]
-        lappend between [dict create amplitude $a rn [model::interpolate $amplitudes [dict get $params curve_rn] $a] \
-            gain [model::interpolate $amplitudes [dict get $params curve_gain] $a] \
-            f [model::interpolate $amplitudes [dict get $params curve_frequency] $a] \
-            dc [model::interpolate [lrange $amplitudes 1 end] $dcs $a]]
+    # ---- transient checks -----------------------------------------------
+
+    # Code 0 and the nominal code at the trip, as during the ramp and after
+    # RDY, then the nominal code at a third, two thirds and all of the way
+    # from the trip to A_reg. Each starts with the regulator's nodes and the
+    # DC of its amplitude in the core run. At A_reg the core run's pure
+    # cosine on XI leaves PC 10 to 20 mV from the oscillation's, so that
+    # check runs longer and is fitted once PC has settled.
+    set names {0 nom third twothirds settled}
+    set starts [list [lindex $core 0] [lindex $on_curve $at_trip]]
+    foreach part {0.333 0.667 1.0} {
+        set a [expr {$trip + $part * ($areg - $trip)}]
+        lappend starts [dict merge [model::steady_nodes $on_curve $a] [dict create amplitude $a]]
     }
-    set names {0 nom settled third twothirds}
-    lassign $check_cycles first last
-    foreach name $names code [list 0 $nom $nom $nom $nom] deten [list $vdd 0 0 0 0] \
-            amplitude [list $trip $trip $settled [dict get [lindex $between 0] amplitude] [dict get [lindex $between 1] amplitude]] \
-            dc [list [dict get [lindex $core 0] dc] [dict get [lindex $core 1] dc] \
-                    [model::interpolate [lrange $amplitudes 1 end] $dcs $settled] \
-                    [dict get [lindex $between 0] dc] [dict get [lindex $between 1] dc]] \
-            expected [list [dict get $codes 0 trip] [lindex $points [expr {[lsearch -real $curve 1.0] + 1}]] \
-                          $expected_settled [lindex $between 0] [lindex $between 1]] {
-        set ipre [expr {$amplitude / [dict get $expected gain]}]
-        set rows [model::tran check_$name [lsearch $names $name] $code $ipre $dc $last $deten]
-        set figures [model::tran_figures $rows $first $last]
+    set expected [list [dict get $codes 0 trip] [lindex $points [expr {$at_trip + 1}]]]
+    set measured [dict create]
+    foreach name $names code [list 0 $nom $nom $nom $nom] deten [list $vdd 0 0 0 0] start $starts {
+        lassign [expr {$name eq "settled" ? $settled_cycles : $check_cycles}] first last
+        set a [dict get $start amplitude]
+        if {$name in {third twothirds settled}} {
+            lappend expected [model::curve_at $params $a]
+        }
+        set want [lindex $expected [lsearch $names $name]]
+        set ipre [expr {$a / [dict get $want gain]}]
+        set rows [model::tran check_$name [lsearch $names $name] $code $ipre [dict get $start dc] $last $deten \
+                      [dict filter $start key pc vpk vrf vo1 vo2]]
+        dict set measured $name [model::tran_figures $rows $first $last]
+        dict set measured $name expected $want
+    }
+    foreach name $names {
+        set figures [dict get $measured $name]
+        set want [dict get $figures expected]
         dict set checks check_${name}_amplitude [dict get $figures amplitude]
         dict set checks check_${name}_rn_tran [dict get $figures rn]
-        dict set checks check_${name}_rn_fold [dict get $expected rn]
+        dict set checks check_${name}_rn_fold [dict get $want rn]
         dict set checks check_${name}_f_tran [dict get $figures f]
-        dict set checks check_${name}_f_fold [dict get $expected f]
-        dict set checks check_${name}_rn_error_ohm \
-            [expr {[dict get $expected rn] - [dict get $figures rn]}]
+        dict set checks check_${name}_f_fold [dict get $want f]
+        dict set checks check_${name}_rn_error_ohm [expr {[dict get $want rn] - [dict get $figures rn]}]
         dict set checks check_${name}_rn_error_pct \
-            [expr {100.0 * ([dict get $expected rn] - [dict get $figures rn]) / [dict get $figures rn]}]
+            [expr {100.0 * ([dict get $want rn] - [dict get $figures rn]) / [dict get $figures rn]}]
         dict set checks check_${name}_f_error_ppm \
-            [expr {1e6 * ([dict get $expected f] - [dict get $figures f]) / [dict get $figures f]}]
-        dict set measured $name $figures
+            [expr {1e6 * ([dict get $want f] - [dict get $figures f]) / [dict get $figures f]}]
+        dict set checks check_${name}_pc_drift_mv [expr {1e3 * [dict get $figures pc_drift]}]
+        dict set checks check_${name}_pc_v [dict get $figures pc]
+        dict set checks check_${name}_core_ua [expr {1e6 * [dict get $figures core]}]
     }
 
-    # The fold holds RN at the settled point but not its frequency, which the
-    # core's large swing pulls lower, and the pull grows faster than the
-    # amplitude. The curve takes the transients' frequencies at a third, two
-    # thirds and all of the way from the trip, joined by straight lines from
-    # none at the trip and held beyond the settled point.
+    # The fold holds RN near the regulated point but not its frequency,
+    # which the core's large swing pulls lower. The curve takes the
+    # transients' frequencies at a third, two thirds and all of the way from
+    # the trip, joined by straight lines from none at the trip and held
+    # beyond the regulated point.
     set at [list $trip]
     set errors [list 0.0]
     foreach name {third twothirds settled} {
@@ -562,6 +797,41 @@ proc model::extract {} {
         expr {$a <= $trip ? $f : $f + [model::interpolate $at $errors $a]}
     }]
     dict create params $params checks $checks
+}
+
+# Angles in radians with steps of more than pi taken the short way round.
+proc model::unwrap {angles} {
+    variable pi
+    set result {}
+    set previous ""
+    foreach angle $angles {
+        if {![string is double -strict $angle]} { error "not an angle: $angle" }
+        if {$previous ne ""} {
+            while {$angle - $previous > $pi} { set angle [expr {$angle - 2.0 * $pi}] }
+            while {$previous - $angle > $pi} { set angle [expr {$angle + 2.0 * $pi}] }
+        }
+        lappend result $angle
+        set previous $angle
+    }
+    return $result
+}
+
+# XO's phasor over XI's for a drive level at amplitude a: the small-signal
+# ratio below the first of the amplitudes, the ratios interpolated between
+# them, and held beyond the last.
+proc model::drive_ratio {a amplitudes ratios small} {
+    if {$a < [lindex $amplitudes 0]} { return $small }
+    list [model::interpolate $amplitudes [lmap ratio $ratios {lindex $ratio 0}] $a] \
+         [model::interpolate $amplitudes [lmap ratio $ratios {lindex $ratio 1}] $a]
+}
+
+# RN, gain and frequency of the nominal curve of params at amplitude a.
+proc model::curve_at {params a} {
+    set amplitudes [dict get $params curve_amplitude]
+    dict create amplitude $a \
+        rn [model::interpolate $amplitudes [dict get $params curve_rn] $a] \
+        gain [model::interpolate $amplitudes [dict get $params curve_gain] $a] \
+        f [model::interpolate $amplitudes [dict get $params curve_frequency] $a]
 }
 
 # ---- parameter file -------------------------------------------------------

@@ -182,6 +182,18 @@ proc wave::code_at {rows cols t level} {
 # times against their count, which averages the interpolation error of each
 # edge. Returns rows {t_mid f amplitude}.
 proc wave::windows {path window level} {
+    lmap scanned [wave::scan_windows $path $window $level 4] {
+        lassign $scanned start edges high low
+        wave::window_row $start $window $edges $high $low
+    }
+}
+
+# Windows of a wrdata file of rows {t clk t xi ...}, ncol columns in all,
+# streamed: for each window {start edges high low means}, edges being the
+# rising crossings of level by CLK, high and low XI's extremes, and means
+# those of the columns after XI.
+proc wave::scan_windows {path window level ncol} {
+    set extra [expr {($ncol - 4) / 2}]
     set fh [open $path r]
     set result {}
     set start {}
@@ -189,28 +201,33 @@ proc wave::windows {path window level} {
     set edges {}
     set high -1e99
     set low 1e99
+    set sums [lrepeat $extra 0.0]
+    set count 0
     set line_number 0
     while {[gets $fh line] >= 0} {
         incr line_number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
-        if {[llength $fields] != 4} {
+        if {[llength $fields] != $ncol} {
             close $fh
-            error "$path line $line_number: expected 4 columns"
+            error "$path line $line_number: expected $ncol columns"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                close $fh
+                error "$path line $line_number: not a number"
+            }
         }
         lassign $fields t clk - xi
-        if {![string is double -strict $t] || ![string is double -strict $clk] ||
-            ![string is double -strict $xi]} {
-            close $fh
-            error "$path line $line_number: not a number"
-        }
         if {$start eq ""} { set start $t }
         if {$t > $start + $window} {
-            lappend result [wave::window_row $start $window $edges $high $low]
+            lappend result [list $start $edges $high $low [lmap sum $sums {expr {$sum / $count}}]]
             set start [expr {$start + $window}]
             set edges {}
             set high -1e99
             set low 1e99
+            set sums [lrepeat $extra 0.0]
+            set count 0
         }
         if {$previous ne ""} {
             lassign $previous tp cp
@@ -220,6 +237,10 @@ proc wave::windows {path window level} {
         }
         if {$xi > $high} { set high $xi }
         if {$xi < $low} { set low $xi }
+        for {set k 0} {$k < $extra} {incr k} {
+            lset sums $k [expr {[lindex $sums $k] + [lindex $fields [expr {5 + 2 * $k}]]}]
+        }
+        incr count
         set previous [list $t $clk]
     }
     close $fh
@@ -297,4 +318,146 @@ proc wave::start_record {path out vdd} {
     close $record
     if {$start == 0.0} { error "$path holds less than a microsecond" }
     return $rdy_at
+}
+
+# ---- settling of a long start ---------------------------------------------
+
+# Windows of a wrdata file of rows {t clk t xi t pc t icore}, streamed:
+# clock frequency as in wave::windows (empty where the window holds fewer
+# than 10 rising edges), XI's amplitude, and the means of PC and the core
+# current. Returns rows {t_mid f amplitude pc icore}.
+proc wave::settle_windows {path window level} {
+    lmap scanned [wave::scan_windows $path $window $level 8] {
+        lassign $scanned start edges high low means
+        set f ""
+        if {[llength $edges] >= 10} {
+            set f [lindex [wave::window_row $start $window $edges $high $low] 1]
+        }
+        concat [list [expr {$start + 0.5 * $window}] $f [expr {0.5 * ($high - $low)}]] $means
+    }
+}
+
+# Start-up from rows {t_mid f amplitude pc ...} of windows of the given
+# length: the end of the last window that is unclocked or outside band (a
+# fraction) of the final frequency. The final frequency is the last
+# window's, which is taken only if PC's mean moved by no more than pc_step
+# (V) over each of the windows that span the last hold seconds, and the
+# clock must then have stayed inside the band for hold seconds. Returns a
+# dict {startup final pc inside}.
+proc wave::settled_clock {rows window band pc_step hold} {
+    set count [llength $rows]
+    set tail [expr {int(ceil($hold / $window - 1e-9))}]
+    if {$count < $tail + 2} { error "fewer windows than the hold needs" }
+    foreach row $rows {
+        if {[llength $row] < 4} { error "a window row without PC: $row" }
+    }
+    set final [lindex $rows end 1]
+    if {$final eq ""} { error "the clock does not run in the last window" }
+    set tail_rows [lrange $rows end-$tail end]
+    foreach a [lrange $tail_rows 0 end-1] b [lrange $tail_rows 1 end] {
+        set step [expr {abs([lindex $b 3] - [lindex $a 3])}]
+        if {$step > $pc_step} {
+            error [format "PC still moves by %.3g mV a window at %.1f us" \
+                       [expr {1e3 * $step}] [expr {1e6 * [lindex $b 0]}]]
+        }
+    }
+    set startup ""
+    foreach row $rows {
+        lassign $row t f
+        if {$f eq "" || abs($f - $final) > $band * $final} {
+            set startup [expr {$t + 0.5 * $window}]
+        }
+    }
+    if {$startup eq ""} { error "the clock is inside the band from the first window, so no start is seen" }
+    set end [expr {[lindex $rows end 0] + 0.5 * $window}]
+    set inside [expr {$end - $startup}]
+    if {$inside < $hold - 1e-12} {
+        error [format "the clock is inside the band for only %.1f us at the end of the run" [expr {1e6 * $inside}]]
+    }
+    dict create startup $startup final $final pc [lindex $rows end 3] inside $inside
+}
+
+# ---- PC drift and step time ----------------------------------------------
+
+# Mean of column col over the whole period from t0, from the points inside it.
+proc wave::cycle_mean {rows col t0 period} {
+    set sum 0.0
+    set count 0
+    set t1 [expr {$t0 + $period}]
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $t0} continue
+        if {$t >= $t1} break
+        set value [lindex $row $col]
+        if {![string is double -strict $value]} { error "not a number: $value" }
+        set sum [expr {$sum + $value}]
+        incr count
+    }
+    if {$count < 4} { error "too few points in the cycle at $t0" }
+    expr {$sum / $count}
+}
+
+# Change of the cycle-averaged level of column col from the first whole
+# period after t0 to the last one before t1.
+proc wave::level_change {rows col t0 t1 period} {
+    if {$t1 - $t0 < 2.0 * $period} { error "a window shorter than two periods" }
+    expr {[wave::cycle_mean $rows $col [expr {$t1 - $period}] $period]
+          - [wave::cycle_mean $rows $col $t0 $period]}
+}
+
+# The change itself, or an error naming what moved by more than bound.
+proc wave::drift_within {name change bound} {
+    if {![string is double -strict $change]} { error "$name: no drift measured" }
+    if {abs($change) > $bound} {
+        error [format "%s drifts by %.3g mV over its window, past %.3g mV" \
+                   $name [expr {1e3 * $change}] [expr {1e3 * $bound}]]
+    }
+    return $change
+}
+
+# Means of column col over consecutive whole periods from t0 up to t1, in
+# one pass.
+proc wave::cycle_means {rows col t0 t1 period} {
+    set count [expr {int(floor(($t1 - $t0) / $period + 1e-6))}]
+    if {$count < 1} { error "no whole period between $t0 and $t1" }
+    set sums [lrepeat $count 0.0]
+    set counts [lrepeat $count 0]
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $t0} continue
+        set k [expr {int(floor(($t - $t0) / $period))}]
+        if {$k >= $count} break
+        set value [lindex $row $col]
+        if {![string is double -strict $value]} { error "not a number: $value" }
+        lset sums $k [expr {[lindex $sums $k] + $value}]
+        lset counts $k [expr {[lindex $counts $k] + 1}]
+    }
+    lmap sum $sums n $counts {
+        if {$n < 4} { error "too few points in a cycle after $t0" }
+        expr {$sum / $n}
+    }
+}
+
+# Time after t0 at which the cycle-averaged level of column col has made
+# 63% of its move from the period before t0 to the last period before t1,
+# taken between cycle centres. A move under floor gives 0.
+proc wave::step_time {rows col t0 t1 period {floor 1e-3}} {
+    set means [wave::cycle_means $rows $col [expr {$t0 - $period}] $t1 $period]
+    if {[llength $means] < 3} { error "fewer than two periods after the step" }
+    set before [lindex $means 0]
+    set move [expr {[lindex $means end] - $before}]
+    if {abs($move) < $floor} { return 0.0 }
+    set target [expr {$before + (1.0 - exp(-1.0)) * $move}]
+    set previous_t [expr {-0.5 * $period}]
+    set previous $before
+    set centre [expr {0.5 * $period}]
+    foreach level [lrange $means 1 end] {
+        if {($level - $target) * $move >= 0} {
+            return [expr {$previous_t + ($centre - $previous_t) * ($target - $previous) / ($level - $previous)}]
+        }
+        set previous_t $centre
+        set previous $level
+        set centre [expr {$centre + $period}]
+    }
+    error "column $col never makes 63% of its move"
 }

@@ -124,6 +124,73 @@ test resonance-arm {an R-C network meets the arm where its reactance cancels} -b
         [format %.1f [dict get $found gain]]
 } -result {1 600.0 2.0}
 
+# ---- regulated point ------------------------------------------------------
+
+test crossing-slope {the slope of the segment that falls through Rm} -body {
+    format %.1f [model::crossing_slope {0.20 0.24 0.26 0.28} {300 140 10 -5}]
+} -result -6500.0
+
+test crossing-slope-never {a curve that stays above Rm fails} -body {
+    model::crossing_slope {0.20 0.24} {300 140}
+} -returnCodes error -match glob -result {*never falls through Rm*}
+
+test bracketed {Rm interpolated between the nearest pair on either side} -body {
+    set runs [list {amplitude 0.262 rn -7.7} {amplitude 0.2515 rn 60.0} {amplitude 0.240 rn 180.0}]
+    format %.4f [model::bracketed $runs]
+} -result 0.2577
+
+test bracketed-order {the runs may come in any order} -body {
+    set runs [list {amplitude 0.240 rn 180.0} {amplitude 0.262 rn -7.7} {amplitude 0.2515 rn 60.0}]
+    format %.4f [model::bracketed $runs]
+} -result 0.2577
+
+test bracketed-none {runs all above A_reg fail} -body {
+    model::bracketed [list {amplitude 0.262 rn -7.7} {amplitude 0.272 rn -8.1}]
+} -returnCodes error -match glob -result {no two runs bracket Rm}
+
+test bracketing-runs {the nearest pair across Rm, lower amplitude first} -body {
+    set runs [list {amplitude 0.262 rn -7.7} {amplitude 0.240 rn 180.0} {amplitude 0.2515 rn 60.0}]
+    lmap run [model::bracketing_runs $runs] {dict get $run amplitude}
+} -result {0.2515 0.262}
+
+test unwrap-turns {a turn through pi is taken the short way, either way} -body {
+    set up [model::unwrap {3.0 -3.1 -2.9}]
+    set down [model::unwrap {-3.0 3.1 2.9}]
+    list [lmap a $up {format %.3f $a}] [lmap a $down {format %.3f $a}]
+} -result {{3.000 3.183 3.383} {-3.000 -3.183 -3.383}}
+
+test unwrap-garbled {an angle that is not a number fails} -body {
+    model::unwrap {0.1 x 0.3}
+} -returnCodes error -match glob -result {not an angle*}
+
+test steady-nodes {nodes interpolated between two levels} -body {
+    set levels [list {amplitude 0.2 pc 0.34 vpk 0.30 vrf 0.343 vo1 0.30 vo2 0.10 dc 0.33} \
+                     {amplitude 0.3 pc 0.74 vpk 0.36 vrf 0.343 vo1 0.30 vo2 0.44 dc 0.25}]
+    set nodes [model::steady_nodes $levels 0.25]
+    lmap key {pc vpk vrf vo2 dc} {format %.3f [dict get $nodes $key]}
+} -result {0.540 0.330 0.343 0.270 0.290}
+
+test steady-nodes-missing {a level without PC fails} -body {
+    model::steady_nodes [list {amplitude 0.2 vpk 0.3} {amplitude 0.3 vpk 0.36}] 0.25
+} -returnCodes error -match glob -result {*not known in dictionary*}
+
+test window-mean {the mean of the points inside the window} -body {
+    model::window_mean {{0 1.0} {1 2.0} {2 4.0} {3 8.0}} 1 1 2
+} -result 3.0
+
+test window-mean-empty {a window past the rows fails} -body {
+    model::window_mean {{0 1.0} {1 2.0}} 1 5 6
+} -returnCodes error -match glob -result {no points*}
+
+test drive-rows {the zero level, a short level and a held one} -body {
+    set period [expr {1 / 24e6}]
+    lassign [model::drive_rows [list {0.1 {-1 0}} {0.2 {-1 0.5} 200 40}] $period] rows windows
+    list [lmap row $rows {format %.0f [expr {[lindex $row 0] / $period}]}] \
+        [lmap window $windows {lmap t $window {format %.0f [expr {$t / $period}]}}] \
+        [lrange [lindex $rows end] 1 end]
+} -result {{0 30 32 72 74 314} {{20 30} {62 72} {274 314}} {0.2 -0.2 -0.1}}
+
+
 # ---- squarer --------------------------------------------------------------
 
 # XO a cosine around 0.45 V; CLK a square that rises 3 ns after each falling

@@ -297,4 +297,172 @@ test start-record-columns {rows of the wrong width fail} -body {
         [tcltest::makeFile {} start_record.txt] 1.2
 } -returnCodes error -match glob -result {*expected 28 columns*}
 
+# ---- settling of a long start ---------------------------------------------
+
+# wrdata rows {t clk t xi t pc t icore}: a 25 MHz clock that starts at
+# clk_on and stands at 25 MHz (1 + ppm) before t_step and at 25 MHz after,
+# XI 0.3 V, PC moving from 0.35 to pc_end with time constant tau_pc and the
+# core current at 40 uA
+proc settle_file {clk_on ppm t_step pc_end tau_pc duration} {
+    set path [tcltest::makeFile {} settle_wave.txt]
+    set fh [open $path w]
+    set h 0.4e-9
+    set phase 0.0
+    for {set t 0.0} {$t < $duration} {set t [expr {$t + $h}]} {
+        set f [expr {$t < $t_step ? 25e6 * (1.0 + 1e-6 * $ppm) : 25e6}]
+        set phase [expr {$phase + $f * $h}]
+        set clk [expr {$t < $clk_on ? 0.0 : min(1.2, max(0.0, 0.6 + 6.0 * sin(2 * 3.14159265358979 * $phase)))}]
+        set xi [expr {0.4 + 0.3 * sin(2 * 3.14159265358979 * $phase)}]
+        set pc [expr {$pc_end + (0.35 - $pc_end) * exp(-$t / $tau_pc)}]
+        puts $fh "$t $clk $t $xi $t $pc $t 4e-5"
+    }
+    close $fh
+    return $path
+}
+
+test settle-windows {an unclocked window, then 25 MHz plus 100 ppm, then 25 MHz} -body {
+    set rows [wave::settle_windows [settle_file 0.92e-6 100 3e-6 0.35 1e-6 6e-6] 1e-6 0.6]
+    lmap row $rows {
+        lassign $row t f amplitude pc icore
+        list [format %.1f [expr {1e6 * $t}]] [expr {$f eq "" ? "-" : [format %.1f [expr {1e6 * ($f / 25e6 - 1)}]]}] \
+            [format %.3f $amplitude] [format %.3f $pc] [format %.1f [expr {1e6 * $icore}]]
+    }
+} -result {{0.5 - 0.300 0.350 40.0} {1.5 100.0 0.300 0.350 40.0} {2.5 100.0 0.300 0.350 40.0} {3.5 0.0 0.300 0.350 40.0} {4.5 0.0 0.300 0.350 40.0}}
+
+test settle-windows-garbled {a garbled number fails} -body {
+    set path [tcltest::makeFile "0 0 0 0.4 0 0.3 0 4e-5\n1e-9 1.2 1e-9 0.41 1e-9 0.3x 1e-9 4e-5\n" settle_bad.txt]
+    wave::settle_windows $path 1e-9 0.6
+} -returnCodes error -match glob -result {*line 2: not a number*}
+
+test settle-windows-columns {rows of four columns fail} -body {
+    wave::settle_windows [file join [file dirname [info script]] cases settle_garbled.txt] 1e-9 0.6
+} -returnCodes error -match glob -result {*expected 8 columns*}
+
+test settle-windows-missing {a missing file fails} -body {
+    wave::settle_windows [file join [file dirname [info script]] cases no_such_wave.txt] 1e-6 0.6
+} -returnCodes error -match glob -result {*no such file*}
+
+# rows {t_mid f amplitude pc} of 5 us windows: ppm before each window's
+# clock, PC at 0.6 V
+proc settle_rows {ppms {pcs {}}} {
+    set rows {}
+    set k 0
+    foreach ppm $ppms {
+        set f [expr {$ppm eq "-" ? "" : 24e6 * (1.0 + 1e-6 * $ppm)}]
+        set pc [expr {[llength $pcs] > $k ? [lindex $pcs $k] : 0.6}]
+        lappend rows [list [expr {2.5e-6 + 5e-6 * $k}] $f 0.25 $pc]
+        incr k
+    }
+    return $rows
+}
+
+test settled-clock {start-up at the end of the last window outside 20 ppm} -body {
+    set result [wave::settled_clock [settle_rows {- - 80 30 -25 12 5 1 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
+    list [format %.1f [expr {1e6 * [dict get $result startup]}]] [format %.1f [expr {1e6 * [dict get $result inside]}]]
+} -result {25.0 50.0}
+
+test settled-clock-sign {a window 25 ppm low counts as much as one 25 ppm high} -body {
+    set low [wave::settled_clock [settle_rows {- 30 -25 0 0 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
+    set high [wave::settled_clock [settle_rows {- -30 25 0 0 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
+    list [dict get $low startup] [dict get $high startup]
+} -result {1.5e-5 1.5e-5}
+
+test settled-clock-short {too short a hold inside the band fails} -body {
+    wave::settled_clock [settle_rows {- - 80 30 -25 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6
+} -returnCodes error -match glob -result {*inside the band for only 40.0 us*}
+
+test settled-clock-pc {PC still moving in the hold fails} -body {
+    wave::settled_clock [settle_rows {- 30 0 0 0 0 0 0 0 0 0 0 0} \
+        {0.5 0.55 0.5985 0.599 0.5992 0.5993 0.5994 0.5995 0.5996 0.5993 0.6005 0.6 0.6}] 5e-6 20e-6 1e-3 50e-6
+} -returnCodes error -match glob -result {PC still moves by 1.2 mV a window at 52.5 us}
+
+test settled-clock-unclocked {no clock in the last window fails} -body {
+    wave::settled_clock [settle_rows {- 30 0 0 0 0 0 0 0 0 0 0 -}] 5e-6 20e-6 1e-3 50e-6
+} -returnCodes error -match glob -result {*does not run in the last window*}
+
+# ---- level drift ----------------------------------------------------------
+
+# rows {t v}: a level rising at slope V/s under a 24 MHz ripple of 10 mV, 100
+# points a cycle
+proc ramp_rows {level slope cycles} {
+    set rows {}
+    set period [expr {1 / 24e6}]
+    for {set i 0} {$i <= 100 * $cycles} {incr i} {
+        set t [expr {$i * $period / 100.0}]
+        lappend rows [list $t [expr {$level + $slope * $t + 0.01 * sin(2 * 3.14159265358979 * $t / $period)}]]
+    }
+    return $rows
+}
+
+test level-change {a 1 kV/s ramp moves 1.25 mV over 30 cycles, ripple averaged out} -body {
+    set period [expr {1 / 24e6}]
+    format %.3f [expr {1e3 * [wave::level_change [ramp_rows 0.6 1e3 40] 1 [expr {10 * $period}] [expr {40 * $period}] $period]}]
+} -result 1.208
+
+test level-change-sign {a falling level gives a negative change} -body {
+    set period [expr {1 / 24e6}]
+    expr {[wave::level_change [ramp_rows 0.6 -1e3 40] 1 [expr {10 * $period}] [expr {40 * $period}] $period] < 0}
+} -result 1
+
+test level-change-short {a window under two periods fails} -body {
+    set period [expr {1 / 24e6}]
+    wave::level_change [ramp_rows 0.6 1e3 10] 1 0 $period $period
+} -returnCodes error -match glob -result {*shorter than two periods*}
+
+test level-change-garbled {a value that is not a number fails} -body {
+    set period [expr {1 / 24e6}]
+    set rows [ramp_rows 0.6 1e3 40]
+    lset rows 1050 1 bad
+    wave::level_change $rows 1 [expr {10 * $period}] [expr {40 * $period}] $period
+} -returnCodes error -match glob -result {not a number*}
+
+test drift-within {a drift inside the bound passes, of either sign} -body {
+    list [wave::drift_within PC 1.5e-3 2e-3] [wave::drift_within PC -1.5e-3 2e-3]
+} -result {1.5e-3 -1.5e-3}
+
+test drift-within-past {a drift past the bound fails, of either sign} -body {
+    list [catch {wave::drift_within PC 2.5e-3 2e-3} a] [catch {wave::drift_within PC -2.5e-3 2e-3} b] $b
+} -result {1 1 {PC drifts by -2.5 mV over its window, past 2 mV}}
+
+test drift-within-missing {no figure fails} -body {
+    wave::drift_within PC "" 2e-3
+} -returnCodes error -match glob -result {PC: no drift measured}
+
+# rows {t v}: 0.4 V until t0, then a first-order step of 0.2 V with time
+# constant tau, under a 10 mV ripple at 24 MHz
+proc step_rows {t0 tau move cycles} {
+    set rows {}
+    set period [expr {1 / 24e6}]
+    for {set i 0} {$i <= 100 * $cycles} {incr i} {
+        set t [expr {$i * $period / 100.0}]
+        set v [expr {$t < $t0 ? 0.4 : 0.4 + $move * (1.0 - exp(-($t - $t0) / $tau))}]
+        lappend rows [list $t [expr {$v + 0.01 * sin(2 * 3.14159265358979 * $t / $period)}]]
+    }
+    return $rows
+}
+
+test step-time {a 1 us first-order step reads about 1 us} -body {
+    set period [expr {1 / 24e6}]
+    set t0 [expr {10 * $period}]
+    set tau [wave::step_time [step_rows $t0 1e-6 0.2 250] 1 $t0 [expr {250 * $period}] $period]
+    expr {abs($tau / 1e-6 - 1.0) < 0.03}
+} -result 1
+
+test step-time-falling {a falling step reads the same time} -body {
+    set period [expr {1 / 24e6}]
+    set t0 [expr {10 * $period}]
+    set tau [wave::step_time [step_rows $t0 0.5e-6 -0.2 250] 1 $t0 [expr {250 * $period}] $period]
+    expr {abs($tau / 0.5e-6 - 1.0) < 0.03}
+} -result 1
+
+test step-time-flat {no move gives zero} -body {
+    set period [expr {1 / 24e6}]
+    wave::step_time [step_rows 0 1e-6 0.0 50] 1 [expr {10 * $period}] [expr {50 * $period}] $period
+} -result 0.0
+
+test step-time-short {a window of one period fails} -body {
+    set period [expr {1 / 24e6}]
+    wave::step_time [step_rows 0 1e-6 0.2 50] 1 [expr {10 * $period}] [expr {11 * $period}] $period
+} -returnCodes error -match glob -result {fewer than two periods*}
+
 cleanupTests
