@@ -477,6 +477,8 @@ proc wave::clock_settle {windows t_ref final ppm window} {
     if {$last eq ""} { return 0.0 }
     if {$last >= [lindex $windows end 0]} { error "the clock is still outside $ppm ppm at the end of the record" }
     return [expr {$last - $t_ref}]
+}
+
 # ---- settling of a long start ---------------------------------------------
 
 # Windows of a wrdata file of rows {t clk t xi t pc t icore}, streamed:

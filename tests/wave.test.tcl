@@ -337,6 +337,10 @@ proc level_rows {slope} {
     for {set i 0} {$i <= 4800} {incr i} {
         set t [expr {$i / 24e8}]
         lappend rows [list $t [expr {0.6 + $slope * $t + 0.02 * sin($w * $t + 0.7) + 0.005 * cos(2 * $w * $t)}]]
+    }
+    return $rows
+}
+
 # ---- settling of a long start ---------------------------------------------
 
 # wrdata rows {t clk t xi t pc t icore}: a 25 MHz clock that starts at
@@ -396,6 +400,44 @@ proc settle_rows {ppms {pcs {}}} {
     return $rows
 }
 
+test settled-clock {start-up at the end of the last window outside 20 ppm} -body {
+    set result [wave::settled_clock [settle_rows {- - 80 30 -25 12 5 1 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
+    list [format %.1f [expr {1e6 * [dict get $result startup]}]] [format %.1f [expr {1e6 * [dict get $result inside]}]]
+} -result {25.0 50.0}
+
+test settled-clock-sign {a window 25 ppm low counts as much as one 25 ppm high} -body {
+    set low [wave::settled_clock [settle_rows {- 30 -25 0 0 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
+    set high [wave::settled_clock [settle_rows {- -30 25 0 0 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
+    list [dict get $low startup] [dict get $high startup]
+} -result {1.5e-5 1.5e-5}
+
+test settled-clock-short {too short a hold inside the band fails} -body {
+    wave::settled_clock [settle_rows {- - 80 30 -25 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6
+} -returnCodes error -match glob -result {*inside the band for only 40.0 us*}
+
+test settled-clock-pc {PC still moving in the hold fails} -body {
+    wave::settled_clock [settle_rows {- 30 0 0 0 0 0 0 0 0 0 0 0} \
+        {0.5 0.55 0.5985 0.599 0.5992 0.5993 0.5994 0.5995 0.5996 0.5993 0.6005 0.6 0.6}] 5e-6 20e-6 1e-3 50e-6
+} -returnCodes error -match glob -result {PC still moves by 1.2 mV a window at 52.5 us}
+
+test settled-clock-unclocked {no clock in the last window fails} -body {
+    wave::settled_clock [settle_rows {- 30 0 0 0 0 0 0 0 0 0 0 -}] 5e-6 20e-6 1e-3 50e-6
+} -returnCodes error -match glob -result {*does not run in the last window*}
+
+# ---- level drift ----------------------------------------------------------
+
+# rows {t v}: a level rising at slope V/s under a 24 MHz ripple of 10 mV, 100
+# points a cycle
+proc ramp_rows {level slope cycles} {
+    set rows {}
+    set period [expr {1 / 24e6}]
+    for {set i 0} {$i <= 100 * $cycles} {incr i} {
+        set t [expr {$i * $period / 100.0}]
+        lappend rows [list $t [expr {$level + $slope * $t + 0.01 * sin(2 * 3.14159265358979 * $t / $period)}]]
+    }
+    return $rows
+}
+
 test drift-flat {a flat level under its ripple does not drift} -body {
     expr {abs([wave::level_drift [level_rows 0.0] 0.3137e-6 1.7421e-6]) < 1e-6}
 } -result 1
@@ -437,43 +479,6 @@ test drift-check-over {a drift past the bound fails either way} -body {
 test drift-check-bound {a bound that is not a voltage fails} -body {
     wave::check_drift [level_rows 0.0] 0.3137e-6 1.7421e-6 2mV
 } -returnCodes error -match glob -result {not a bound*}
-test settled-clock {start-up at the end of the last window outside 20 ppm} -body {
-    set result [wave::settled_clock [settle_rows {- - 80 30 -25 12 5 1 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
-    list [format %.1f [expr {1e6 * [dict get $result startup]}]] [format %.1f [expr {1e6 * [dict get $result inside]}]]
-} -result {25.0 50.0}
-
-test settled-clock-sign {a window 25 ppm low counts as much as one 25 ppm high} -body {
-    set low [wave::settled_clock [settle_rows {- 30 -25 0 0 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
-    set high [wave::settled_clock [settle_rows {- -30 25 0 0 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6]
-    list [dict get $low startup] [dict get $high startup]
-} -result {1.5e-5 1.5e-5}
-
-test settled-clock-short {too short a hold inside the band fails} -body {
-    wave::settled_clock [settle_rows {- - 80 30 -25 0 0 0 0 0 0 0 0}] 5e-6 20e-6 1e-3 50e-6
-} -returnCodes error -match glob -result {*inside the band for only 40.0 us*}
-
-test settled-clock-pc {PC still moving in the hold fails} -body {
-    wave::settled_clock [settle_rows {- 30 0 0 0 0 0 0 0 0 0 0 0} \
-        {0.5 0.55 0.5985 0.599 0.5992 0.5993 0.5994 0.5995 0.5996 0.5993 0.6005 0.6 0.6}] 5e-6 20e-6 1e-3 50e-6
-} -returnCodes error -match glob -result {PC still moves by 1.2 mV a window at 52.5 us}
-
-test settled-clock-unclocked {no clock in the last window fails} -body {
-    wave::settled_clock [settle_rows {- 30 0 0 0 0 0 0 0 0 0 0 -}] 5e-6 20e-6 1e-3 50e-6
-} -returnCodes error -match glob -result {*does not run in the last window*}
-
-# ---- level drift ----------------------------------------------------------
-
-# rows {t v}: a level rising at slope V/s under a 24 MHz ripple of 10 mV, 100
-# points a cycle
-proc ramp_rows {level slope cycles} {
-    set rows {}
-    set period [expr {1 / 24e6}]
-    for {set i 0} {$i <= 100 * $cycles} {incr i} {
-        set t [expr {$i * $period / 100.0}]
-        lappend rows [list $t [expr {$level + $slope * $t + 0.01 * sin(2 * 3.14159265358979 * $t / $period)}]]
-    }
-    return $rows
-}
 
 test level-change {a 1 kV/s ramp moves 1.25 mV over 30 cycles, ripple averaged out} -body {
     set period [expr {1 / 24e6}]
