@@ -161,6 +161,7 @@ proc model::solve_compression {v1 v2 current y21 y22} {
 # PC's move since the level began.
 proc model::compression {name levels} {
     variable fdrive
+    set period [expr {1.0 / $fdrive}]
     set dir [bench::env SIGNOFF_DIR]
     lassign [model::drive_rows $levels $period] rows windows
 
