@@ -21,7 +21,7 @@ namespace eval model {
     variable measure  10
     variable zero     30
     variable sweep    {13 23.99e6 24.02e6}
-    variable coarse      {1.6 2.0 2.4 2.8}
+    variable coarse      {1.6 2.0 2.4 2.8 3.2}
     variable coarse_hold {60 10}
     variable below       {0.5 1.0}
     variable band        {0.8 0.86 0.92 0.98 1.04 1.1}
