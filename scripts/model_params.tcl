@@ -589,7 +589,7 @@ proc model::extract {} {
     set rough_rn [lmap point [lrange $rough_points 1 end] {dict get $point rn}]
     if {[lindex $rough_rn 0] <= $rm} { error "RN is under Rm already at [lindex $coarse 0] times the trip" }
     if {[catch {model::crossing $rough_amplitudes $rough_rn $rm} guess]} {
-        error "the coarse levels up to [lindex $coarse end] times the trip do not reach the regulated point"
+        error "the coarse levels up to [lindex $coarse end] times the trip do not reach the regulated point: RN [lmap rn $rough_rn {format %.1f $rn}] ohm at [lmap a $rough_amplitudes {format %.1f [expr {1e3 * $a}]}] mV"
     }
     set rough_ratios [lmap point [lrange $rough_points 1 end] {dict get $point ratio}]
 

@@ -269,12 +269,12 @@ C {lab_pin.sym} 3520 -550 0 0 {name=l171 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 3480 -520 0 0 {name=l172 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 3520 -490 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 -520 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -400 0 0 {name=MNA l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -400 0 0 {name=MNA l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -430 0 0 {name=l175 sig_type=std_logic lab=PCD}
 C {lab_pin.sym} 3480 -400 0 0 {name=l176 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 3520 -370 0 0 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 -400 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {6 units: 15 uA into the PC diode, 300 uA in the core at XI = 0} 3560 -415 0 0 0.20 0.20 {}
+T {4 units: 10 uA into the PC diode, 200 uA in the core at XI = 0} 3560 -415 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -280 0 0 {name=MMIN l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -310 0 0 {name=l179 sig_type=std_logic lab=PCD}
 C {lab_pin.sym} 3480 -280 0 0 {name=l180 sig_type=std_logic lab=NBA}

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=PC}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=XO}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
-T {20 times the regulator's PC diode: 300 uA at XI = 0; long L keeps its conductance low} 40 -320 0 0 0.2 0.2 {}
+T {20 times the regulator's PC diode: 200 uA at XI = 0; long L keeps its conductance low} 40 -320 0 0 0.2 0.2 {}
 
 T {gm device} 0 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MGM l=0.3u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}

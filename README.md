@@ -6,7 +6,7 @@ minimum bank load, where the negative resistance is highest, and an
 amplitude-gated loop then raises a thermometer-coded cap_cmim bank on both
 crystal nodes, one code every 8 oscillator cycles, up to the static trim code.
 The bank then holds, RDY is asserted and the detector is switched off. An
-amplitude regulator runs the core at about 300 uA while XI is small and cuts
+amplitude regulator runs the core at about 200 uA while XI is small and cuts
 its current as XI reaches the regulated amplitude, near 250 mV.
 
 ```
@@ -46,7 +46,7 @@ standard cell's edges and output resistance.
 |-------------|--------------------------------------------------------------------------|
 | cisvel_bias | NMOS diode on IBIAS, 1:1 mirror into a PMOS diode, 200 kohm and 2 pF on PB |
 | cisvel_alc  | XI peak-detected through a MIM against a replica offset by a fifth of a junction voltage, two-stage error amplifier steering the I_max reference, PC to the core source |
-| cisvel_core | 40/0.3 um NMOS, 40/2 um PMOS source on PC (300 uA at XI = 0), 275 kohm rhigh from XO to XI |
+| cisvel_core | 40/0.3 um NMOS, 40/2 um PMOS source on PC (200 uA at XI = 0), 275 kohm rhigh from XO to XI |
 | cisvel_bank | 63 units per node of 0.222 pF with a 4 um NMOS switch, 2.9 pF fixed MIM per node; drawn |
 | cisvel_det  | XI coupled by MIM onto the detector's own bias, source-follower peak detector against a replica, PMOS-pair comparator |
 | cisvel_sq   | MIM-coupled inverter self-biased through rhigh, two more inverters      |

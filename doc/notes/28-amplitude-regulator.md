@@ -15,7 +15,7 @@ shortfall.
 An error amplifier (PMOS pair, mirror load, 800 kohm between its outputs VO1
 and VO2, gain near 10, 0.22 pF on each output) drives a second PMOS pair that
 steers up to 3.1 uA away from the 2.5 uA I_max reference at GA. GA's diode is
-mirrored six times into the PC diode (2/2 um), a twentieth of the core
+mirrored four times into the PC diode (2/2 um), a twentieth of the core
 source, through 200 kohm and 1 pF to PC. A fixed 0.25 uA sink on the PC diode
 keeps I_min near 5 to 10 uA. EN low pulls PC to VDD and empties the hold.
 
@@ -23,7 +23,7 @@ The table below gives the parts that set the figures.
 
 | Figure              | Set by                                  | Value at tt        |
 |---------------------|-----------------------------------------|--------------------|
-| I_max               | 2.5 uA x 6 x 20                         | about 300 uA       |
+| I_max               | 2.5 uA x 4 x 20                         | 216 uA (transient) |
 | I_min               | 0.25 uA x 20                            | about 10 uA        |
 | A_reg               | J/5 offset, coupling, follower shortfall | 251 mV at code 41  |
 | Regulator settling  | VO filters, hold, PC filter             | about 2.5 us       |
@@ -83,5 +83,9 @@ final frequency over the last 10 us with PC within 5 mV).
 | 2       | 2 Mohm load, gain near 25                   | 64.4 us            |
 | 3       | I_max 300 uA (six mirror units), 800 kohm   | 50.8 us            |
 
-Attempt 3 was kept. The figures of sections 2 and 3 were made with I_max at
-200 uA (four mirror units), before it.
+Attempt 3 was not kept. With I_max at 300 uA the model bench's coarse pass
+read RN between 22 and 29 ohm from 279 to 372 mV at tt (above Rm, so no
+regulated point was found), because the XO phasor that it carries from its
+first level no longer fits the regulated state. I_max stays at 200 uA and
+the row stays listed with the figure of attempt 2's design class, 64.4 to
+70.4 us.
