@@ -92,35 +92,68 @@ C {lab_pin.sym} 520 170 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 140 0 0 {name=l55 sig_type=std_logic lab=NBL}
 C {lab_pin.sym} 520 140 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {eight 1u/2u in series copy NB at about 0.55 uA; one narrow device spreads 0.50 to 0.94 uA over corners} 460 200 0 0 0.20 0.20 {}
-T {REFERENCE STRING} 960 -640 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -540 0 0 {name=MPS l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {JUNCTION REFERENCE} 960 -640 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -540 0 0 {name=MPJ l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -570 0 0 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 -510 0 0 {name=l58 sig_type=std_logic lab=VBH}
+C {lab_pin.sym} 1020 -510 0 0 {name=l58 sig_type=std_logic lab=J}
 C {lab_pin.sym} 980 -540 0 0 {name=l59 sig_type=std_logic lab=PBL}
 C {lab_pin.sym} 1020 -540 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {1:1 copy of the PMOS diode} 960 -495 0 0 0.20 0.20 {}
-C {sg13g2_pr/rhigh.sym} 1020 -420 0 0 {name=ROFFH w=0.5u l=15u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 -450 0 0 {name=l61 sig_type=std_logic lab=VBH}
-C {lab_pin.sym} 1020 -390 0 0 {name=l62 sig_type=std_logic lab=VBM}
-T {44 kohm rhigh: its -2300 ppm/K offsets the PTAT rectification term} 980 -375 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 1220 -420 0 0 {name=ROFFP w=0.5u l=53.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1220 -450 0 0 {name=l63 sig_type=std_logic lab=VBM}
-C {lab_pin.sym} 1220 -390 0 0 {name=l64 sig_type=std_logic lab=VBL}
-T {28 kohm rppd halves the sheet-corner spread; replica 47 mV above A} 1180 -375 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -240 0 0 {name=MD l=1.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -270 0 0 {name=l65 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1020 -210 0 0 {name=l66 sig_type=std_logic lab=VX}
-C {lab_pin.sym} 980 -240 0 0 {name=l67 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1020 -240 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {twice the follower at twice its current, so both outputs sit near VX} 960 -195 0 0 0.20 0.20 {}
-C {sg13g2_pr/rhigh.sym} 1020 -100 0 0 {name=RX w=0.5u l=152u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 -130 0 0 {name=l69 sig_type=std_logic lab=VX}
-C {lab_pin.sym} 1020 -70 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {450 kohm, outputs at 0.22 to 0.35 V: sink VDS over 100 mV and the PMOS pair in range} 980 -55 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 60 0 0 {name=CDH model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l71 sig_type=std_logic lab=VBH}
-C {lab_pin.sym} 1020 90 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {replica gate low-pass, 97 fF} 980 105 0 0 0.20 0.20 {}
+T {two units, about 1.1 uA: half to the string, half to the junction} 960 -495 0 0 0.20 0.20 {}
+C {sg13g2_pr/dpantenna.sym} 1020 -420 0 0 {name=DJ model=dpantenna l=10u w=10u spiceprefix=X}
+C {lab_pin.sym} 1020 -390 0 0 {name=l61 sig_type=std_logic lab=J}
+C {lab_pin.sym} 1020 -450 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {about 0.66 V at tt, no process corner; its -1.6 mV/K offsets the PTAT rectification term} 980 -375 0 0 0.20 0.20 {}
+C {sg13g2_pr/rhigh.sym} 1020 -300 0 0 {name=RU1 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 -330 0 0 {name=l63 sig_type=std_logic lab=J}
+C {lab_pin.sym} 1020 -270 0 0 {name=l64 sig_type=std_logic lab=VS1}
+T {thirteen equal units of about 95 kohm} 980 -285 0 0 0.20 0.20 {}
+C {sg13g2_pr/rhigh.sym} 1020 -180 0 0 {name=RU2 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 -210 0 0 {name=l65 sig_type=std_logic lab=VS1}
+C {lab_pin.sym} 1020 -150 0 0 {name=l66 sig_type=std_logic lab=VBH}
+T {VBH at 11/13 J} 980 -165 0 0 0.20 0.20 {}
+C {sg13g2_pr/rhigh.sym} 1020 -60 0 0 {name=RU3 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 -90 0 0 {name=l67 sig_type=std_logic lab=VBH}
+C {lab_pin.sym} 1020 -30 0 0 {name=l68 sig_type=std_logic lab=VBL}
+T {offset VBH - VBL = J/13, a ratio of like units, so the sheet corner cancels; J/13 puts the trip near 120 mV at tt} 980 -45 0 0 0.20 0.20 {}
+C {sg13g2_pr/rhigh.sym} 1020 60 0 0 {name=RU4 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 30 0 0 {name=l69 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 1020 90 0 0 {name=l70 sig_type=std_logic lab=VS4}
+T {VBL at 10/13 J: outputs at 0.24 to 0.38 V, sink VDS over 100 mV and the PMOS pair in range} 980 75 0 0 0.20 0.20 {}
+C {sg13g2_pr/rhigh.sym} 1020 180 0 0 {name=RU5 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 150 0 0 {name=l71 sig_type=std_logic lab=VS4}
+C {lab_pin.sym} 1020 210 0 0 {name=l72 sig_type=std_logic lab=VS5}
+C {sg13g2_pr/rhigh.sym} 1020 300 0 0 {name=RU6 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 270 0 0 {name=l221 sig_type=std_logic lab=VS5}
+C {lab_pin.sym} 1020 330 0 0 {name=l222 sig_type=std_logic lab=VS6}
+C {sg13g2_pr/rhigh.sym} 1020 420 0 0 {name=RU7 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 390 0 0 {name=l223 sig_type=std_logic lab=VS6}
+C {lab_pin.sym} 1020 450 0 0 {name=l224 sig_type=std_logic lab=VS7}
+C {sg13g2_pr/rhigh.sym} 1220 -420 0 0 {name=RU8 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -450 0 0 {name=l225 sig_type=std_logic lab=VS7}
+C {lab_pin.sym} 1220 -390 0 0 {name=l226 sig_type=std_logic lab=VS8}
+C {sg13g2_pr/rhigh.sym} 1220 -300 0 0 {name=RU9 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -330 0 0 {name=l227 sig_type=std_logic lab=VS8}
+C {lab_pin.sym} 1220 -270 0 0 {name=l228 sig_type=std_logic lab=VS9}
+C {sg13g2_pr/rhigh.sym} 1220 -180 0 0 {name=RU10 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -210 0 0 {name=l229 sig_type=std_logic lab=VS9}
+C {lab_pin.sym} 1220 -150 0 0 {name=l230 sig_type=std_logic lab=VS10}
+C {sg13g2_pr/rhigh.sym} 1220 -60 0 0 {name=RU11 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -90 0 0 {name=l231 sig_type=std_logic lab=VS10}
+C {lab_pin.sym} 1220 -30 0 0 {name=l232 sig_type=std_logic lab=VS11}
+C {sg13g2_pr/rhigh.sym} 1220 60 0 0 {name=RU12 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 30 0 0 {name=l233 sig_type=std_logic lab=VS11}
+C {lab_pin.sym} 1220 90 0 0 {name=l234 sig_type=std_logic lab=VS12}
+C {sg13g2_pr/rhigh.sym} 1220 180 0 0 {name=RU13 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 150 0 0 {name=l235 sig_type=std_logic lab=VS12}
+C {lab_pin.sym} 1220 210 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1220 300 0 0 {name=CDH model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l237 sig_type=std_logic lab=VBH}
+C {lab_pin.sym} 1220 330 0 0 {name=l238 sig_type=std_logic lab=VSS}
+T {replica gate low-pass, 97 fF} 1180 345 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 1220 420 0 0 {name=CBL model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 390 0 0 {name=l239 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 1220 450 0 0 {name=l240 sig_type=std_logic lab=VSS}
+T {keeps the ripple of A off the string} 1180 465 0 0 0.20 0.20 {}
 T {PEAK DETECTOR AND REPLICA} 1460 -640 0 0 0.30 0.30 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 -540 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -570 0 0 {name=l73 sig_type=std_logic lab=XI}
@@ -335,3 +368,6 @@ C {lab_pin.sym} 3680 210 0 0 {name=l218 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3800 180 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3800 150 0 0 {name=l219 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 3800 210 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3200 340 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3200 310 0 0 {name=l241 sig_type=std_logic lab=J}
+C {lab_pin.sym} 3200 370 0 0 {name=l242 sig_type=std_logic lab=VSS}
