@@ -98,15 +98,15 @@ C {lab_pin.sym} 1020 -570 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -510 0 0 {name=l58 sig_type=std_logic lab=J}
 C {lab_pin.sym} 980 -540 0 0 {name=l59 sig_type=std_logic lab=PBL}
 C {lab_pin.sym} 1020 -540 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {two units, about 1.1 uA: half to the string, half to the junction} 960 -495 0 0 0.20 0.20 {}
+T {two units, 1.1 to 1.3 uA: the junction keeps at least 0.4 uA beside the string} 960 -495 0 0 0.20 0.20 {}
 C {sg13g2_pr/dpantenna.sym} 1020 -420 0 0 {name=DJ model=dpantenna l=10u w=10u spiceprefix=X}
 C {lab_pin.sym} 1020 -390 0 0 {name=l61 sig_type=std_logic lab=J}
 C {lab_pin.sym} 1020 -450 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {about 0.66 V at tt, no process corner; its -1.6 mV/K offsets the PTAT rectification term} 980 -375 0 0 0.20 0.20 {}
+T {about 0.66 V at tt, no process corner; its -1.9 mV/K offsets the PTAT rectification term} 980 -375 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 1020 -300 0 0 {name=RU1 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -330 0 0 {name=l63 sig_type=std_logic lab=J}
 C {lab_pin.sym} 1020 -270 0 0 {name=l64 sig_type=std_logic lab=VS1}
-T {thirteen equal units of about 95 kohm} 980 -285 0 0 0.20 0.20 {}
+T {thirteen equal units of about 104 kohm, 0.5 uA at tt} 980 -285 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 1020 -180 0 0 {name=RU2 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -210 0 0 {name=l65 sig_type=std_logic lab=VS1}
 C {lab_pin.sym} 1020 -150 0 0 {name=l66 sig_type=std_logic lab=VBH}
