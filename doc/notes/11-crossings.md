@@ -23,7 +23,9 @@ power-on reset and wake notes (the power-on reset cell itself is unchanged).
 
 ## 2. Figures
 
-The table below gives each row's figure against its limit.
+The table below gives each row's figure against its limit. The det_trip
+row comes from a later run of the det bench at the same three corners,
+after the detector's offset was taken from a junction reference (section 3).
 
 | Row                | Limit            | ff_low     | ss_fastpass | ff_slowpass |
 |--------------------|------------------|------------|-------------|-------------|
@@ -35,7 +37,7 @@ The table below gives each row's figure against its limit.
 | squarer_pm         | at least 45 deg  | 64.1 deg   | 56.8 deg    | 76.0 deg    |
 | core_wake          | at most 20 us    | 1.34 us    | 1.70 us     | 2.41 us     |
 | squarer_wake       | at most 20 us    | 0.76 us    | 1.27 us     | 1.24 us     |
-| det_trip           | 102 to 138 mV    | 111.6 mV   | **94.4 mV** | 134.8 mV    |
+| det_trip           | 102 to 138 mV    | 121.3 mV   | 127.7 mV    | 116.9 mV    |
 | squarer_swing      | at most 10% VDD  | 0%         | 0%          | 0%          |
 | steady_amplitude   | at least 197 mV  | 336 mV     | 364 mV      | 303 mV      |
 | sleep_current      | at most 1 uA     | 0.59 uA    | 0.41 uA     | 0.68 uA     |
@@ -53,14 +55,36 @@ table of section 2 gives por_static and sleep_current of the earlier cell.
 | idd_ua   | 0.186   | 0.109       | 0.231       |
 | delay_us | 2.08    | 3.31        | 4.08        |
 
-## 3. Misses
+## 3. Detector
 
-The detector trips at 94.4 mV at ss_fastpass, under the 102 mV bound of
-det_trip. Slow transistors at -40 C with fast passives lower the trip amplitude,
-and the four locked corners do not reach this case. The detector was not
-changed. A row at this crossing needs a corner of its own, because a row's
-`at` can move the supply and temperature but not the passives, so the miss is
-listed instead.
+With its earlier offset, a bias current through rhigh and rppd, the detector
+tripped at 94.4 mV at ss_fastpass, under the 102 mV bound of det_trip. Slow
+transistors at -40 C with fast passives lowered the trip, and the four locked
+corners do not reach this case. The offset is now a tap difference of a
+resistor string across a junction (note on the detector offset reference).
+
+The det bench was run again at eight crossings, slow transistors with fast
+passives and fast transistors with slow passives, each at -40 and 85 C and at
+1.08 and 1.32 V. The corners were added in a second scratch configuration that
+includes the project's sign-off configuration. The table below gives the trip
+before and after the change, from the schematic, by
+`signoff sim build/scratch/det_crossings.toml det --corner CORNER`. The earlier
+figures were run on commit 90ad622.
+
+| MOS | Temperature | VDD    | res, cap, hbt | Earlier offset | Junction reference |
+|-----|-------------|--------|---------------|----------------|--------------------|
+| ss  | -40 C       | 1.08 V | bcs           | **94.4 mV**    | 127.7 mV           |
+| ss  | -40 C       | 1.32 V | bcs           | **95.1 mV**    | 127.0 mV           |
+| ss  | 85 C        | 1.08 V | bcs           | 106.2 mV       | 119.3 mV           |
+| ss  | 85 C        | 1.32 V | bcs           | 106.5 mV       | 118.7 mV           |
+| ff  | -40 C       | 1.08 V | wcs           | 127.8 mV       | 126.3 mV           |
+| ff  | -40 C       | 1.32 V | wcs           | 128.8 mV       | 125.4 mV           |
+| ff  | 85 C        | 1.08 V | wcs           | 134.5 mV       | 117.6 mV           |
+| ff  | 85 C        | 1.32 V | wcs           | 134.8 mV       | 116.9 mV           |
+
+Every crossing now lies inside 102 to 138 mV, from 116.9 to 127.7 mV.
+
+## 4. Power-on reset
 
 The earlier power-on reset missed at every crossing as it did at the locked
 corners. The redesigned cell holds its window at all three.
