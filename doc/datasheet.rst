@@ -1208,10 +1208,14 @@ The sign-off's pending list holds the items below.
   finished in 15 minutes. No choice of single-threshold cells reaches 1 uA
   there, and a switched rail with its own reset and isolation is not built,
   so the sleep bench leaves the logic out.
-* The detector trips at 94.4 mV at slow transistors, -40 C and 1.08 V with
+* The detector tripped at 94.4 mV at slow transistors, -40 C and 1.08 V with
   fast passives (crossing run of the det bench, schematic), under the 102 mV
-  of det_trip. The trip offset is a bias current times rhigh and rppd, which
-  follow the passives.
+  of det_trip, because its offset was a bias current times rhigh and rppd.
+  The offset is now a thirteenth of a junction voltage, taken between two
+  taps of a string of like rhigh units. At eight crossings of slow
+  transistors with fast passives and fast transistors with slow passives the
+  det bench trips at 116.9 to 127.7 mV (crossing run of the det bench,
+  schematic). The item stays on the list until a CI run confirms it.
 * The start-up margin is open. By the model the worst start-up is 392.6 us at
   ss_hot, 21.5% under 500 us. The long transistor runs outside CI put tt at
   396 us against the frequency 385 us after RDY, and at about 436 us (13%
