@@ -31,9 +31,16 @@ SETTLE_LONG   ?= build/long/settle_%/spec/settle/%/settle_table
 SETTLE_TABLES  = $(foreach corner,$(SETTLE_CORNERS),$(subst %,$(corner),$(SETTLE_LONG)))
 SETTLE_PAIRS   = $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(call model_run,$(corner)),$(subst %,$(corner),$(SETTLE_LONG)))
 
-# The startlong run raises EN 100 ns into its record.
-STARTLONG_RECORD ?= build/long/startlong_tt/spec/startlong/tt/startlong_record
-STARTLONG_EN_US  := 0.1
+# startlong bench runs of long/cisvel_long.toml, one folder per corner. The
+# run raises EN 100 ns into its record; its window table is timed from EN.
+STARTLONG_CORNERS := tt ss_hot
+STARTLONG_RECORD  ?= build/long/startlong_%/spec/startlong/%/startlong_record
+STARTLONG_TABLE   ?= build/long/startlong_%/spec/startlong/%/startlong_table
+STARTLONG_EN_US   := 0.1
+startlong_record   = $(subst %,$(1),$(STARTLONG_RECORD))
+startlong_table    = $(subst %,$(1),$(STARTLONG_TABLE))
+STARTLONG_PNGS    := $(foreach corner,$(STARTLONG_CORNERS),doc/plots/cisvel_start_compare_$(corner).png) \
+                     doc/plots/cisvel_regulation.png
 
 .PHONY: plots plots-model plots-signoff plots-startlong plots-settling
 
@@ -83,14 +90,14 @@ plots-signoff: $(MODEL_PNGS)
 	    TRIM_TABLE=$(SIGNOFF_SPEC)/trim/%/trim_table.csv START_WAVE=$(SIGNOFF_SPEC)/start/tt/start_wave
 
 doc/plots/cisvel_model_start.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
-	tclsh scripts/plot.tcl start $@ 600 $(MODEL_PAIRS)
+	tclsh scripts/plot.tcl start $@ 400 $(MODEL_PAIRS)
 
 doc/plots/cisvel_model_supply.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
-	tclsh scripts/plot.tcl supply $@ 600 $(MODEL_PAIRS)
+	tclsh scripts/plot.tcl supply $@ 400 $(MODEL_PAIRS)
 
 doc/plots/cisvel_model_settle.png: $(foreach corner,$(SETTLE_CORNERS),$(call model_run,$(corner))/model_record.txt \
                                        $(call model_run,$(corner))/command.log) scripts/plot.tcl
-	tclsh scripts/plot.tcl settle $@ 600 $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(call model_run,$(corner)))
+	tclsh scripts/plot.tcl settle $@ 200 $(foreach corner,$(SETTLE_CORNERS),$(corner)=$(call model_run,$(corner)))
 
 # the settle bench's transistor runs beside the model after RDY
 plots-settling: doc/plots/cisvel_settle_compare.png
@@ -99,10 +106,18 @@ doc/plots/cisvel_settle_compare.png: $(SETTLE_TABLES) scripts/plot.tcl \
                                      $(foreach corner,$(SETTLE_CORNERS),$(call model_run,$(corner))/model_record.txt)
 	tclsh scripts/plot.tcl settling $@ 400 $(SETTLE_PAIRS)
 
-# the transistor start from 5 nA at tt beside the model at tt
-plots-startlong: doc/plots/cisvel_start_compare_tt.png
+# the transistor starts from 5 nA beside the model, and their regulation
+plots-startlong: $(STARTLONG_PNGS)
 
-doc/plots/cisvel_start_compare_tt.png: $(call model_run,tt)/model_record.txt $(STARTLONG_RECORD) \
-                                       scripts/plot.tcl
-	tclsh scripts/plot.tcl compare $@ 500 $(call model_run,tt)/model_record.txt $(STARTLONG_RECORD) \
-	    $(STARTLONG_EN_US)
+define startlong_compare
+doc/plots/cisvel_start_compare_$(1).png: $(call model_run,$(1))/model_record.txt \
+                                         $(call startlong_record,$(1)) $(call startlong_table,$(1)) scripts/plot.tcl
+	tclsh scripts/plot.tcl compare $$@ 450 $(1) $(call model_run,$(1))/model_record.txt \
+	    $(call startlong_record,$(1)) $(call startlong_table,$(1)) $(STARTLONG_EN_US)
+endef
+$(foreach corner,$(STARTLONG_CORNERS),$(eval $(call startlong_compare,$(corner))))
+
+doc/plots/cisvel_regulation.png: $(foreach corner,$(STARTLONG_CORNERS),$(call model_run,$(corner))/model_record.txt \
+                                     $(call startlong_table,$(corner))) scripts/plot.tcl
+	tclsh scripts/plot.tcl regulation $@ 450 \
+	    $(foreach corner,$(STARTLONG_CORNERS),$(corner)=$(call model_run,$(corner))/model_record.txt,$(call startlong_table,$(corner)))

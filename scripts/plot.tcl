@@ -17,8 +17,9 @@ namespace eval plot {
 
 # A table with a header line of column names, comma or space separated, and
 # '#' comments. Returns a dict of column name to values; anything else fails.
-# A table whose header is a comment takes its column names from columns.
-proc plot::read_table {path {columns {}}} {
+# A table whose header is a comment takes its column names from columns. The
+# columns named in missing may hold "-" where a figure was not measured.
+proc plot::read_table {path {columns {}} {missing {}}} {
     if {![file readable $path]} { error "no table $path" }
     set fh [open $path r]
     set names $columns
@@ -35,7 +36,8 @@ proc plot::read_table {path {columns {}}} {
             close $fh
             error "$path: expected [llength $names] columns: $line"
         }
-        foreach value $fields {
+        foreach value $fields name $names {
+            if {$value eq "-" && $name in $missing} continue
             if {![string is double -strict $value]} {
                 close $fh
                 error "$path: not a number: $value"
@@ -60,6 +62,18 @@ proc plot::read_table {path {columns {}}} {
 proc plot::column {table name} {
     if {![dict exists $table $name]} { error "no column $name" }
     return [dict get $table $name]
+}
+
+# the pairs of xs and ys whose y was measured, as {xs ys}
+proc plot::present {xs ys} {
+    set outx {}
+    set outy {}
+    foreach x $xs y $ys {
+        if {$y eq "-"} continue
+        lappend outx $x
+        lappend outy $y
+    }
+    return [list $outx $outy]
 }
 
 # Per-cycle high and low of a wrdata file of pairs {t v t v ...}, read line
@@ -209,7 +223,8 @@ proc plot::ypixel {value axis top bottom} {
 # One chart area from top to bottom: grid, frame, y label, limit lines,
 # series and legend. xaxis is {min max step}, and points beyond it are left
 # out. Panel options are ylabel, yrange, ylog, xticks 0 to leave out the x
-# tick labels and legend 0 to leave out the legend.
+# tick labels, legend 0 to leave out the legend and clip 1 to draw points
+# beyond a linear y axis on its edge.
 proc plot::panel {series limits options xaxis top bottom} {
     variable left
     variable right
@@ -262,12 +277,14 @@ proc plot::panel {series limits options xaxis top bottom} {
     }
 
     # series and legend
+    set clip [expr {[plot::option $options clip 0] && !$log}]
     set index 0
     foreach item $series {
         set colour [lindex $colours [expr {$index % [llength $colours]}]]
         set points {}
         foreach x [dict get $item x] y [dict get $item y] {
             if {$x < $x0 || $x > $x1} continue
+            if {$clip} { set y [expr {min(max($y, $y0), $y1)}] }
             lappend points [format %.1f,%.1f [plot::map $x $x0 $x1 $left $right] \
                                 [plot::ypixel $y $yaxis $top $bottom]]
         }
@@ -287,7 +304,7 @@ proc plot::panel {series limits options xaxis top bottom} {
 # Writes an SVG of panels stacked over one x axis. Each panel is a list
 # {series limits options}; series is a list of dicts with label, x and y,
 # limits a list of {value label} drawn as dashed horizontal lines. Figure
-# options are title, xlabel and xrange {lo hi}.
+# options are title, xlabel, xrange {lo hi} and height in pixels.
 # ImageMagick's own SVG renderer starts with a stroke opacity of 0, so every
 # stroked element sets stroke-opacity or it is not drawn.
 proc plot::stacked {path panels options} {
@@ -316,15 +333,19 @@ proc plot::stacked {path panels options} {
     set xaxis [plot::ticks {*}[plot::option $options xrange \
                                    [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]]
 
+    # a taller figure moves the bottom of the plot area down with it
+    set figure_height [plot::option $options height $height]
+    set area_bottom [expr {$bottom + $figure_height - $height}]
+
     set out {}
-    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\"\
+    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$figure_height\"\
         font-family=\"$font\" font-size=\"12\">"
-    lappend out "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$height\" fill=\"white\"/>"
+    lappend out "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$figure_height\" fill=\"white\"/>"
 
     # panels share the plot height, 12 pixels apart
     set count [llength $panels]
     set gap 12.0
-    set share [expr {($bottom - $top - $gap * ($count - 1)) / $count}]
+    set share [expr {($area_bottom - $top - $gap * ($count - 1)) / $count}]
     set index 0
     foreach panel $panels {
         lassign $panel series limits panel_options
@@ -339,7 +360,7 @@ proc plot::stacked {path panels options} {
     # titles
     set middle [expr {($left + $right) / 2}]
     lappend out "<text x=\"$middle\" y=\"22\" text-anchor=\"middle\" font-size=\"14\">[plot::escape [plot::option $options title {}]]</text>"
-    lappend out "<text x=\"$middle\" y=\"[expr {$bottom + 40}]\" text-anchor=\"middle\">[plot::escape [plot::option $options xlabel {}]]</text>"
+    lappend out "<text x=\"$middle\" y=\"[expr {$area_bottom + 40}]\" text-anchor=\"middle\">[plot::escape [plot::option $options xlabel {}]]</text>"
     lappend out "</svg>"
 
     set fh [open $path w]
@@ -510,38 +531,105 @@ proc plot::span {text} {
     return $text
 }
 
-# XI amplitude on a log axis over the bank code, span_us from EN, from a
-# model record per corner
+# clock error panel: ppm from the final frequency, clipped to -50..200 ppm
+# because code 0 runs some 600 ppm high and would flatten the band
+proc plot::error_panel {series} {
+    list $series {{20 "+20 ppm"} {-20 "-20 ppm"}} \
+        {ylabel "clock error (ppm)" legend 0 yrange {-50 200} clip 1}
+}
+
+# the model's clock against the last frequency of its record, in ppm
+proc plot::model_error {label table} {
+    set f [plot::column $table frequency]
+    set final [lindex $f end]
+    if {$final <= 0} { error "final frequency $final" }
+    set t [lmap value [plot::column $table time] {expr {1e6 * $value}}]
+    set y [lmap value $f {expr {($value / double($final) - 1.0) * 1e6}}]
+    lassign [plot::thin $t $y 600] x y
+    dict create label $label x $x y $y
+}
+
+# XI amplitude on a log axis, the bank code and the clock error, span_us
+# from EN, from a model record per corner
 proc plot::start {png span_us arguments} {
     set amplitude {}
     set code {}
+    set error {}
     foreach pair [plot::pairs $arguments] {
         lassign $pair corner path
         set table [plot::read_table $path]
         lappend amplitude [plot::trace $corner $table time amplitude 1e3]
         lappend code [plot::trace $corner $table time code 1]
+        lappend error [plot::model_error $corner $table]
     }
     plot::chart_stacked $png [list \
         [list $amplitude {} {ylabel "XI amplitude (mV)" ylog 1}] \
-        [list $code {} {ylabel "bank code" legend 0 yrange {0 63}}]] \
-        [list title "Start-up from EN, model" xlabel "time from EN (us)" \
+        [list $code {} {ylabel "bank code" legend 0 yrange {0 63}}] \
+        [plot::error_panel $error]] \
+        [list title "Start-up from EN, model" xlabel "time from EN (us)" height 520 \
              xrange [list 0 [plot::span $span_us]]]
 }
 
-# The model record against the startlong record of a transistor run, whose
-# header is a comment and whose time starts en_us before EN
-proc plot::compare {png span_us model transistors en_us} {
+# A series without its points at or below zero, for a log axis. The
+# startlong record rounds XI to 10 uV, so its first microseconds read zero.
+proc plot::positive {item} {
+    set x {}
+    set y {}
+    foreach px [dict get $item x] py [dict get $item y] {
+        if {$py <= 0} continue
+        lappend x $px
+        lappend y $py
+    }
+    dict replace $item x $x y $y
+}
+
+# The startlong bench's record and window table of a transistor run beside
+# the model record at one corner. The record's header is a comment and its
+# time starts en_us before EN; the table's time is from EN and its ppm is
+# against its last window, "-" where the clock does not run.
+proc plot::compare {png span_us corner model record windows en_us} {
     set modelled [plot::read_table $model]
-    set simulated [plot::read_table $transistors {time_s amplitude_v code_at_least rdy}]
+    set simulated [plot::read_table $record {time_s amplitude_v code_at_least rdy}]
+    set table [plot::read_table $windows {time_us ppm amplitude_mv pc_v icore_ua} ppm]
+    lassign [plot::present [plot::column $table time_us] [plot::column $table ppm]] x y
+    if {[llength $x] < 2} { error "$windows: fewer than two clocked windows" }
     plot::chart_stacked $png [list \
         [list [list [plot::trace model $modelled time amplitude 1e3] \
-                    [plot::trace transistors $simulated time_s amplitude_v 1e3 $en_us]] \
+                    [plot::positive [plot::trace transistors $simulated time_s amplitude_v 1e3 $en_us]]] \
               {} {ylabel "XI amplitude (mV)" ylog 1}] \
         [list [list [plot::trace model $modelled time code 1] \
                     [plot::trace transistors $simulated time_s code_at_least 1 $en_us]] \
-              {} {ylabel "bank code" legend 0 yrange {0 63}}]] \
-        [list title "Start-up from 5 nA at tt, model and transistors" xlabel "time from EN (us)" \
-             xrange [list 0 [plot::span $span_us]]]
+              {} {ylabel "bank code" legend 0 yrange {0 63}}] \
+        [plot::error_panel [list [plot::model_error model $modelled] \
+                                [dict create label transistors x $x y $y]]]] \
+        [list title "Start-up from 5 nA at $corner, model and transistors" \
+             xlabel "time from EN (us)" height 520 xrange [list 0 [plot::span $span_us]]]
+}
+
+# XI amplitude and core current of the startlong windows at each corner,
+# with the model's amplitude beside them. Each argument is
+# CORNER=MODEL_RECORD,STARTLONG_TABLE.
+proc plot::regulation {png span_us arguments} {
+    plot::span $span_us
+    set circuit {}
+    set modelled {}
+    set current {}
+    foreach pair [plot::pairs $arguments] {
+        lassign $pair corner paths
+        if {![regexp {^([^,]+),([^,]+)$} $paths -> model windows]} {
+            error "expected CORNER=MODEL_RECORD,STARTLONG_TABLE: $corner=$paths"
+        }
+        set table [plot::read_table $windows {time_us ppm amplitude_mv pc_v icore_ua} ppm]
+        set t [plot::column $table time_us]
+        lappend circuit [dict create label "$corner, circuit" x $t y [plot::column $table amplitude_mv]]
+        lappend current [dict create label "$corner, circuit" x $t y [plot::column $table icore_ua]]
+        lappend modelled [plot::trace "$corner, model" [plot::read_table $model] time amplitude 1e3]
+    }
+    plot::chart_stacked $png [list \
+        [list [concat $circuit $modelled] {} {ylabel "XI amplitude (mV)"}] \
+        [list $current {} {ylabel "core current (uA)" legend 0}]] \
+        [list title "Regulated amplitude and core current from EN" xlabel "time from EN (us)" \
+             xrange [list 0 $span_us]]
 }
 
 # supply current span_us from EN, from a model record per corner
@@ -637,22 +725,24 @@ proc plot::main {arguments} {
         \       plot.tcl clock PNG WAVE VDD\n\
         \       plot.tcl model PREFIX CORNER=RECORD ...\n\
         \       plot.tcl start|supply PNG SPAN_US CORNER=RECORD ...\n\
-        \       plot.tcl compare PNG SPAN_US MODEL_RECORD STARTLONG_RECORD EN_US\n\
+        \       plot.tcl compare PNG SPAN_US CORNER MODEL_RECORD STARTLONG_RECORD STARTLONG_TABLE EN_US\n\
+        \       plot.tcl regulation PNG SPAN_US CORNER=MODEL_RECORD,STARTLONG_TABLE ...\n\
         \       plot.tcl settle PNG SPAN_US CORNER=MODEL_RUN ...\n\
         \       plot.tcl settling PNG SPAN_US CORNER=MODEL_RUN,SETTLE_TABLE ..."
     if {[llength $arguments] < 3} { error $usage }
     set arguments [lassign $arguments kind target]
     switch -- $kind {
-        frequency { set written [plot::frequency $target $arguments] }
-        rn        { set written [plot::rn $target $arguments] }
-        clock     { set written [plot::clock $target {*}$arguments] }
-        model     { set written [plot::model $target $arguments] }
-        start     { set written [plot::start $target [lindex $arguments 0] [lrange $arguments 1 end]] }
-        supply    { set written [plot::supply $target [lindex $arguments 0] [lrange $arguments 1 end]] }
-        compare   { set written [plot::compare $target {*}$arguments] }
-        settle    { set written [plot::settle $target [lindex $arguments 0] [lrange $arguments 1 end]] }
-        settling  { set written [plot::settling $target [lindex $arguments 0] [lrange $arguments 1 end]] }
-        default   { error $usage }
+        frequency  { set written [plot::frequency $target $arguments] }
+        rn         { set written [plot::rn $target $arguments] }
+        clock      { set written [plot::clock $target {*}$arguments] }
+        model      { set written [plot::model $target $arguments] }
+        start      { set written [plot::start $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        supply     { set written [plot::supply $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        compare    { set written [plot::compare $target {*}$arguments] }
+        settle     { set written [plot::settle $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        regulation { set written [plot::regulation $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        settling   { set written [plot::settling $target [lindex $arguments 0] [lrange $arguments 1 end]] }
+        default    { error $usage }
     }
     foreach png $written { puts "plot: wrote $png ([file size $png] bytes)" }
 }

@@ -186,11 +186,106 @@ test table-commented-header {a record whose header is a comment takes given name
     list [dict keys $table] [plot::column $table code_at_least]
 } -result {{time_s amplitude_v code_at_least rdy} {0 1}}
 
-test start-panels {the start curve stacks two panels, one legend} -body {
+test start-panels {the start curve stacks three panels in a taller figure} -body {
     set png [plot::start [file join $::scratch start.png] 5 \
                  [list tt=[file join $::cases plot_record.csv]]]
     exec magick identify -format %wx%h $png
-} -result {640x400}
+} -result {640x520}
+
+test table-dash {a window table reads "-" where the clock does not run} -body {
+    set path [file join $::scratch windows_dash]
+    set fh [open $path w]
+    puts $fh "# time_us ppm amplitude_mv pc_v icore_ua\n  2.5 - 0.0 1.2000 228.6\n  7.5 31.20 0.1 0.3400 216.0"
+    close $fh
+    set table [plot::read_table $path {time_us ppm amplitude_mv pc_v icore_ua} ppm]
+    plot::present [plot::column $table time_us] [plot::column $table ppm]
+} -result {7.5 31.20}
+
+test table-dash-elsewhere {"-" outside the columns that may miss fails} -body {
+    set path [file join $::scratch windows_bad]
+    set fh [open $path w]
+    puts $fh "# time_us ppm amplitude_mv pc_v icore_ua\n  2.5 - - 1.2000 228.6\n  7.5 31.20 0.1 0.3400 216.0"
+    close $fh
+    plot::read_table $path {time_us ppm amplitude_mv pc_v icore_ua} ppm
+} -returnCodes error -match glob -result {*not a number: -}
+
+test model-error {the clock error is taken against the record's last frequency} -body {
+    set path [file join $::scratch error_record.csv]
+    set fh [open $path w]
+    puts $fh "time,amplitude,code,frequency,idd\n0,0.001,0,24000048,2e-4\n1e-6,0.1,20,24000024,2e-4\n2e-6,0.25,41,24000000,1e-4"
+    close $fh
+    lmap value [dict get [plot::model_error tt [plot::read_table $path]] y] {format %.3f $value}
+} -result {2.000 1.000 0.000}
+
+test svg-clip {with clip, a point beyond the y axis lands on its edge} -body {
+    set path [file join $::scratch clip.svg]
+    plot::svg $path [list [dict create label tt x {0 1 2} y {0 5 50}]] {} {yrange {0 10} clip 1}
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    regexp -inline {points="[^"]*"} $text
+} -result {{points="72.5,344.5 281.5,190.5 490.5,36.5"}}
+
+test positive-log {points at zero leave a series for a log axis} -body {
+    dict get [plot::positive [dict create label tt x {0 1 2 3} y {0.0 0.0 0.01 0.02}]] x
+} -result {2 3}
+
+# a startlong record and window table, XI growing tenfold each 10 us
+proc startlong_files {record windows} {
+    set fh [open $record w]
+    puts $fh "# time_s amplitude_v code_at_least rdy"
+    for {set i 0} {$i < 40} {incr i} {
+        puts $fh [format "%.4e %.5f %d %d" [expr {($i + 0.6) * 1e-6}] [expr {1e-5 * 10 ** ($i / 10.0)}] \
+                      [expr {$i < 30 ? 0 : 40}] [expr {$i >= 35}]]
+    }
+    close $fh
+    set fh [open $windows w]
+    puts $fh "# time_us ppm amplitude_mv pc_v icore_ua"
+    foreach t {2.5 7.5 12.5 17.5 22.5 27.5 32.5 37.5} ppm {- - 540.00 520.00 300.00 60.00 10.00 0.00} {
+        puts $fh [format "%7.1f %9s %7.1f %.4f %7.2f" $t $ppm [expr {0.01 * 10 ** ($t / 10.0)}] 0.35 210.0]
+    }
+    close $fh
+}
+
+test compare-panels {the comparison stacks three panels in a taller figure} -body {
+    set record [file join $::scratch startlong_record_ok]
+    set windows [file join $::scratch startlong_table_ok]
+    startlong_files $record $windows
+    set png [plot::compare [file join $::scratch compare.png] 40 tt \
+                 [file join $::cases plot_record.csv] $record $windows 0.1]
+    exec magick identify -format %wx%h $png
+} -result {640x520}
+
+test compare-unclocked {a window table with no clocked window fails} -body {
+    set record [file join $::scratch startlong_record_ok]
+    set windows [file join $::scratch startlong_table_dead]
+    startlong_files $record [file join $::scratch unused]
+    set fh [open $windows w]
+    puts $fh "# time_us ppm amplitude_mv pc_v icore_ua\n  2.5 - 0.0 1.2 228.6\n  7.5 - 0.0 1.2 228.6"
+    close $fh
+    plot::compare [file join $::scratch dead.png] 40 tt [file join $::cases plot_record.csv] $record $windows 0.1
+} -returnCodes error -match glob -result {*fewer than two clocked windows}
+
+test regulation-curve {amplitude and core current from two corners} -body {
+    set windows [file join $::scratch startlong_table_ok]
+    set model [file join $::cases plot_record.csv]
+    set png [plot::regulation [file join $::scratch regulation.png] 40 \
+                 [list tt=$model,$windows ss_hot=$model,$windows]]
+    list [exec magick identify -format %wx%h $png] [expr {[file size $png] < 60000}]
+} -result {640x400 1}
+
+test regulation-pair {a regulation argument without its window table fails} -body {
+    plot::regulation [file join $::scratch regulation.png] 40 [list tt=[file join $::cases plot_record.csv]]
+} -returnCodes error -match glob -result {expected CORNER=MODEL_RECORD,STARTLONG_TABLE*}
+
+test regulation-garbled {a damaged core current fails} -body {
+    set windows [file join $::scratch startlong_table_garbled]
+    set fh [open $windows w]
+    puts $fh "# time_us ppm amplitude_mv pc_v icore_ua\n  2.5 - 0.0 1.2 228.6\n  7.5 12.00 0.1 0.3 41.0uA"
+    close $fh
+    plot::regulation [file join $::scratch regulation.png] 40 \
+        [list tt=[file join $::cases plot_record.csv],$windows]
+} -returnCodes error -match glob -result {*not a number: 41.0uA}
 
 test settle-no-rdy {a model run whose log has no RDY time fails} -body {
     set dir [file join $::scratch model_run]
