@@ -18,6 +18,11 @@ cap_cmim bank on XI and XO, one code every 8 oscillator cycles while the
 detector sees amplitude, up to the static trim code. The bank then holds, RDY
 is asserted and the detector is switched off.
 
+An amplitude regulator sets the current of the core's PMOS source. The core
+runs at I_max, about 200 uA, from EN until XI nears the regulated amplitude
+A_reg, about 250 mV at the nominal code. The regulator then cuts the current
+to about 40 uA and holds XI at A_reg.
+
 The block diagram is shown below.
 
 ::
@@ -26,8 +31,11 @@ The block diagram is shown below.
                  |                                       |
                  +---------------- core -----------------+
                  |   NMOS gm, PMOS source, Rb XO to XI   |
-   XI o----------+                                       +----------o XO
-                 |                                       |
+                 |                   ^ PC                |
+   XI o----------+            +------+------+            +----------o XO
+                 |            |  regulator  |<-- PB      |
+                 +----------->|             |            |
+                 |            +-------------+            |
        +---------+---------+                   +---------+---------+
        |                   |                   |                   |
   +----+-----+        +----+----+         +----+----+         +----+----+
@@ -41,7 +49,7 @@ The block diagram is shown below.
         ^ EN, TRIM[5:0]                               | RDY, DETEN
                                                       v
 
-  IBIAS --> bias --> PB to the core, NB to the detector
+  IBIAS --> bias --> PB to the regulator, NB to the detector
 
 The table below lists the blocks.
 
@@ -53,8 +61,10 @@ The table below lists the blocks.
      - Contents
    * - cisvel_bias
      - NMOS diode on IBIAS, 1:1 mirror into a PMOS diode, 200 kohm and 2 pF on PB
+   * - cisvel_alc
+     - amplitude regulator: XI peak-detected through a MIM against a replica offset by a fifth of a junction voltage, two-stage error amplifier steering the I_max reference, PC to the core's source (section 1.1)
    * - cisvel_core
-     - 40/0.3 um NMOS at 100 uA, 40/2 um PMOS current source, 275 kohm rhigh from XO to XI
+     - 40/0.3 um NMOS, 40/2 um PMOS source on PC at 20 times the regulator's PC diode, 275 kohm rhigh from XO to XI
    * - cisvel_bank
      - 63 units of 0.222 pF per node, each with a 4 um NMOS switch, and 2.9 pF of fixed MIM per node, drawn
    * - cisvel_det
@@ -65,6 +75,101 @@ The table below lists the blocks.
      - power-on reset gated with EN into the loop's reset
    * - loop logic
      - SystemVerilog, run in ngspice through d_cosim with a standard cell's edges and output resistance
+
+1.1 Amplitude regulator
+-----------------------
+
+cisvel_alc sets the gate PC of the core's PMOS source. Its peak detector
+takes XI through a 151 fF MIM onto node A, which is held at VBL through
+500 kohm, and a weak-inversion follower charges a 1 pF hold (VPK). A replica
+follower on VBH gives VRF. VBL and VBH are taps of a string of ten equal
+rhigh units across a kit junction (dpantenna, 10 by 10 um) fed from PB, so
+the offset VBH - VBL is a fifth of the junction voltage. The sheet corner of
+the resistors cancels in the ratio, and the junction's fall with temperature
+(about -1.6 mV/K) works against the rise of the follower's rectification
+shortfall.
+
+An error amplifier (PMOS pair, mirror load, 800 kohm between its outputs VO1
+and VO2, gain near 10, 0.22 pF on each output) drives a second PMOS pair that
+steers up to 3.1 uA away from the 2.5 uA I_max reference at GA. The diode at
+GA is mirrored four times (MNA) into the PC diode (2/2 um), which is a
+twentieth of the core's source, and PC reaches the core through 200 kohm and
+1 pF. A fixed 0.25 uA sink on the PC diode sets the least current I_min. EN
+low pulls PC to VDD and empties the hold, so that the regulator wakes giving
+I_max and never holds the core off.
+
+The table below gives the parts that set the regulator's figures, as they
+were designed (section 1 of the note on the amplitude regulator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Set by
+     - Value
+   * - I_max
+     - 2.5 uA reference at GA, mirrored four times into the PC diode, which the core's source copies 20 times
+     - 200 uA
+   * - I_min
+     - 0.25 uA sink on the PC diode, times 20
+     - 5 to 10 uA
+   * - A_reg
+     - VBH - VBL (a fifth of the junction voltage), the 151 fF coupling and the follower's shortfall
+     - about 250 mV at the nominal code
+   * - settling of PC
+     - VO1 and VO2 filters, the hold, the 200 kohm and 1 pF filter on PC
+     - about 2.5 us at tt
+
+The regulator's figures at each corner come from the sign-off run of
+db6d28e (run S, section 4) on transistors with the extracted bank. I_max is
+the core current of the wake bench with XI still, A_reg is the zero of the
+envelope's growth rate between preset runs of the steady bench (rows
+reg_amplitude and steady_amplitude), and the current at A_reg and the phase
+margin of the envelope loop come from the alcloop bench (row alc_pm), whose
+drive is a 24 MHz sine on XI at the settled amplitude. They are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 17 17 17 17 18
+
+   * - Corner
+     - I_max, XI still
+     - A_reg, code 41
+     - A_reg, code 63
+     - Core current at A_reg, code 41
+     - Envelope loop phase margin, worst code
+   * - tt
+     - 216.4 uA
+     - 251.0 mV
+     - 248.8 mV
+     - 41.5 uA
+     - 72.1 deg, code 0
+   * - ss_cold
+     - 189.3 uA
+     - 273.5 mV
+     - 265.7 mV
+     - 37.7 uA
+     - 68.6 deg, code 0
+   * - ss_hot
+     - 186.2 uA
+     - 235.0 mV
+     - 230.1 mV
+     - 39.4 uA
+     - 80.1 deg, code 0
+   * - ff_hot
+     - 237.4 uA
+     - 246.1 mV
+     - 243.6 mV
+     - 55.0 uA
+     - 86.2 deg, codes 0 and 41
+
+Over the 8 mismatch samples at tt, with the regulator's reference
+untrimmed, A_reg lies between 247.1 and 253.7 mV at code 41 and between
+243.5 and 252.3 mV at code 63 (run S). A_reg at code 63 lies 2 to 8 mV under
+that at code 41, and the macro's own trip (108 to 131 mV, row macro_trip)
+stays under 57% of it at every corner.
 
 2. Pins
 =======
@@ -92,13 +197,18 @@ The pins are listed in the table below.
      - high runs the macro, low powers every block down and resets the loop
    * - TRIM[5:0]
      - input
-     - static trim code, 41 gives 24.000 MHz at typical
+     - static trim code, chosen by the production trim of section 11 (38 gives 24.000 MHz at typical once settled)
    * - CLK
      - output
      - rail-to-rail 24 MHz clock into one standard-cell input
    * - RDY
      - output
      - asserted once the bank holds TRIM
+
+The benches take code 41 as the nominal code, where the bank presents the
+crystal's 8 pF load at typical. Once the core's gm has fallen to the settled
+point, 24.000 MHz lies at code 38 at typical (section 6), and production trim
+chooses the code from a measurement of each part.
 
 3. Operating conditions
 =======================
@@ -163,12 +273,16 @@ The benches run at the four corners below. The passives follow the process.
 4. Electrical characteristics
 =============================
 
-The figures come from the runs in the table below. Every bench that holds
-the analog top simulates the drawn bank from its capacitance-only extraction
-and the other cells from their schematics. The det, sq and por benches
-simulate their own block alone, from its schematic. The model rows run the
-real-number start-up model on parameters that the model bench takes from
-those simulations at the same corner. Runs L and R were made outside CI.
+The figures come from the runs in the table below. Unless a row says
+otherwise, every figure is from run S, the sign-off run of db6d28e. Every
+bench that holds the analog top simulates the drawn bank from its
+capacitance-only extraction and the other cells (bias, regulator, core,
+detector, squarer and power-on reset) from their schematics. The sign-off
+labels such rows "met on the schematic" because a schematic cell is in the
+bench. The det, sq and por benches simulate their own block alone, from its
+schematic. The model rows run the real-number start-up model on parameters
+that the model bench takes from those simulations at the same corner. Runs L
+were made outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -176,23 +290,18 @@ those simulations at the same corner. Runs L and R were made outside CI.
 
    * - Run
      - Command
-   * - F
-     - ``bash .ci/run`` on a clean clone of commit a444623 with an empty
-       HOME: ``signoff run`` on signoff/cisvel.toml (every row at its corners
-       and samples, and the three planted faults) and on signoff/cisvel_bank.toml
-       (DRC, LVS, extraction, the bank rows and the layout fault). Both ended
-       SIGNOFF PASS.
+   * - S
+     - the sign-off run of db6d28e: ``bash .ci/run`` on a clean clone of commit db6d28e, whose spec stage ran ``signoff run`` on signoff/cisvel.toml (every row at its corners and samples). Its fault stage was stopped before it ended and gives no figures.
    * - L
-     - ``signoff sim long/cisvel_long.toml startlong --corner tt --samples 0
-       --out build/long/startlong_tt``, the whole macro on transistors from
-       5 nA of motional current (section 5.3)
-   * - R
-     - ``signoff sim long/cisvel_long.toml settle --corner CORNER --samples 0
-       --out build/long/settle_CORNER`` at tt and ss_hot, the analog top on
-       transistors after RDY for 400 us (section 5.5)
+     - the long runs of db6d28e: ``signoff sim long/cisvel_long.toml startlong --corner CORNER --samples 0 --out build/long/startlong_CORNER`` at tt and ss_hot (``make startlong``), the whole macro on transistors from 5 nA of motional current (section 5.3)
+   * - F
+     - ``bash .ci/run`` on a clean clone of commit a444623, before the amplitude regulator: ``signoff run`` on signoff/cisvel.toml and on signoff/cisvel_bank.toml (DRC, LVS, extraction, the bank rows and the layout fault). The bank, the detector and the loop logic have not changed since.
+   * - B
+     - ``signoff sim signoff/cisvel.toml rn`` at every corner on a copy of commit 90ad622 with the planted fault bias_mirror_ratio applied, schematic
 
 The specification's rows are given below. Typical is tt without mismatch.
-The worst figure is over the row's corners and samples.
+The worst figure is over the row's corners and samples. Every row of the
+specification is met.
 
 .. list-table::
    :header-rows: 1
@@ -206,166 +315,167 @@ The worst figure is over the row's corners and samples.
      - Source
    * - rn_min
      - at least 400 ohm
-     - 584.0 ohm
-     - 474.4 ohm
+     - 850.7 ohm
+     - 690.9 ohm
      - ss_hot
-     - F, extracted bank
+     - S, extracted bank
    * - rn_nom
      - at least 60 ohm
-     - 189.7 ohm
-     - 139.2 ohm
+     - 319.0 ohm
+     - 221.6 ohm
      - ss_hot
-     - F, extracted bank
+     - S, extracted bank
    * - startup
      - at most 500 us
-     - 384.8 us
-     - 392.6 us
+     - 236.2 us
+     - 286.3 us
      - ss_hot
-     - F, model
+     - S, model
    * - energy
      - at most 100 nJ
-     - 62.61 nJ
-     - 62.61 nJ
+     - 75.04 nJ
+     - 75.04 nJ
      - tt
-     - F, model
+     - S, model
    * - tau_agree
      - at most 15%
-     - 0.38%
-     - 0.41%
+     - 0.34%
+     - 0.35%
      - ss_cold
-     - F, model against transistors, extracted bank
+     - S, model against transistors, extracted bank
    * - idd
      - at most 230 uA
-     - 123.7 uA
-     - 123.7 uA
+     - 118.9 uA
+     - 118.9 uA
      - tt
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
    * - trim_plus
      - at least 50 ppm
-     - 418.4 ppm
-     - 415.7 ppm
-     - tt, sample 16 of 20
-     - F, extracted bank
+     - 306.8 ppm
+     - 306.7 ppm
+     - tt, sample 18 of 20
+     - S, extracted bank
    * - trim_minus
      - at least 50 ppm
-     - 82.2 ppm
-     - 82.0 ppm
-     - tt, sample 16 of 20
-     - F, extracted bank
+     - 89.05 ppm
+     - 89.03 ppm
+     - tt, sample 18 of 20
+     - S, extracted bank
    * - trim_step
      - at most 7 ppm
-     - 6.12 ppm
-     - 6.18 ppm
-     - tt, sample 14 of 20
-     - F, extracted bank
+     - 5.76 ppm
+     - 5.77 ppm
+     - tt, sample 3 of 20
+     - S, extracted bank
    * - trim_monotonic
      - 0 reversals
      - 0
      - 0
      - tt, 20 samples
-     - F, extracted bank
+     - S, extracted bank
    * - trim_proc
      - at most 1 ppm
      - 0 ppm
      - 0 ppm
      - tt, 10 samples
-     - F, extracted bank
+     - S, extracted bank
    * - loop_cycles
      - at most 450
-     - 342.0 cycles
-     - 358.5 cycles
+     - 351.0 cycles
+     - 374.4 cycles
      - ss_cold
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
    * - loop_rails
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
    * - loop_cycles_mc
      - at most 450
-     - 342.0 cycles
-     - 349.2 cycles
-     - tt, sample 6 of 8
-     - F, transistors, extracted bank
+     - 351.0 cycles
+     - 350.0 cycles
+     - tt, sample 1 of 8
+     - S, transistors, extracted bank
    * - loop_rails_mc
      - at most 10% of VDD
      - 0%
-     - 0%
-     - tt, 8 samples
-     - F, transistors, extracted bank
+     - 1.50%
+     - tt, sample 1 of 8
+     - S, transistors, extracted bank
    * - function_tt
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
    * - core_pm
      - at least 45 deg
-     - 88.2 deg
-     - 88.2 deg
-     - tt
-     - F, extracted bank
+     - 89.8 deg
+     - 89.8 deg
+     - ss_cold
+     - S, extracted bank
    * - squarer_pm
      - at least 45 deg
      - 68.2 deg
      - 63.1 deg
      - ss_hot
-     - F, extracted bank
+     - S, extracted bank
    * - core_wake
      - at most 20 us
-     - 2.01 us
-     - 3.24 us
+     - 2.29 us
+     - 3.50 us
      - ss_cold
-     - F, extracted bank
+     - S, extracted bank
    * - squarer_wake
      - at most 20 us
-     - 1.31 us
-     - 2.32 us
+     - 1.70 us
+     - 2.94 us
      - ss_cold
-     - F, extracted bank
+     - S, extracted bank
    * - logic_bench
      - 0 failed checks
      - 0 of 166
      - 0 of 166
      - no corner
-     - F, RTL around the model, Icarus
+     - S, RTL around the model, Icarus
    * - logic_reset
      - 0 unknown outputs
      - 0
      - 0
      - no corner
-     - F, kit-cell netlist, Icarus
+     - S, kit-cell netlist, Icarus
    * - flow_drc
      - 0 violations
      -
      - 0
      - routed once
-     - F, routed loop logic
+     - S, routed loop logic
    * - flow_setup
      - at least 0 ns
      -
      - 24.37 ns
      - slow library corner
-     - F, routed loop logic
+     - S, routed loop logic
    * - flow_hold
      - at least 0 ns
      -
      - 0.123 ns
      - fast library corner
-     - F, routed loop logic
+     - S, routed loop logic
    * - phase_noise (stretch)
      - at most -135 dBc/Hz
-     - -146.8 dBc/Hz
-     - -146.8 dBc/Hz
+     - -141.8 dBc/Hz
+     - -141.8 dBc/Hz
      - tt
-     - F, estimate from .noise, extracted bank
+     - S, estimate from .noise, extracted bank
 
-The project adds the rows below to the specification's.
+The project adds the rows below to the specification's. The bank rows come
+from the bank's own configuration (signoff/cisvel_bank.toml) in run F.
 
 .. list-table::
    :header-rows: 1
-   :widths: 19 15 12 18 12 24
+   :widths: 18 14 11 16 13 18 10
 
    * - Row
      - Limit
@@ -373,134 +483,233 @@ The project adds the rows below to the specification's.
      - Worst
      - Worst at
      - Source
+     - Status
+   * - reg_amplitude
+     - 172.5 to 320 mV
+     - 251.0 mV
+     - 235.0 and 273.5 mV
+     - ss_hot, ss_cold
+     - S, transistors, extracted bank
+     - met
+   * - reg_amplitude_mc
+     - 172.5 to 320 mV
+     - 251.0 mV
+     - 247.1 and 253.7 mV
+     - tt, samples 6 and 8 of 8
+     - S, transistors, extracted bank
+     - met
+   * - steady_amplitude
+     - at least 197 mV
+     - 248.8 mV
+     - 230.1 mV
+     - ss_hot
+     - S, transistors, extracted bank
+     - met
+   * - steady_amplitude_mc
+     - at least 197 mV
+     - 248.8 mV
+     - 243.5 mV
+     - tt, sample 6 of 8
+     - S, transistors, extracted bank
+     - met
+   * - regulator_wake
+     - at most 20 us
+     - 2.50 us
+     - 3.82 us
+     - ss_cold
+     - S, analog top, extracted bank
+     - met
+   * - alc_pm
+     - at least 45 deg
+     - 72.1 deg
+     - 68.6 deg
+     - ss_cold
+     - S, transistors, extracted bank
+     - met
+   * - clock_settle
+     - at most 40 us
+     - 70.38 us
+     - 70.38 us
+     - tt
+     - S, transistors, extracted bank
+     - missed
+   * - model_startup
+     - at most 250 us
+     - 236.2 us
+     - 286.3 us
+     - ss_hot
+     - S, model
+     - missed
+   * - model_energy
+     - at most 60 nJ
+     - 75.04 nJ
+     - 75.04 nJ
+     - tt
+     - S, model
+     - missed
+   * - model_fold
+     - -5 to +5%
+     - +0.47%
+     - +2.17%
+     - ff_hot
+     - S, model against transistors, extracted bank
+     - met
    * - det_trip
      - 102 to 138 mV
      - 116.4 mV
      - 111.8 and 127.9 mV
      - ff_hot, ss_hot
-     - F, schematic
+     - S, schematic
+     - met
    * - macro_trip
      - 102 to 138 mV
-     - 122.0 mV
-     - 105.2 and 131.0 mV
-     - ff_hot, ss_hot
-     - F, transistors, extracted bank
+     - 108.3 mV
+     - 108.3 and 130.9 mV
+     - tt, ss_hot
+     - S, transistors, extracted bank
+     - met
    * - macro_trip_mc
      - 102 to 138 mV
-     - 122.0 mV
-     - 104.9 and 123.7 mV
+     - 108.3 mV
+     - 108.3 and 128.4 mV
      - tt, samples 6 and 2 of 8
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
+     - met
    * - squarer_swing
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - F, schematic
-   * - steady_amplitude
-     - at least 197 mV
-     - 335.0 mV
-     - 303.2 mV
-     - ss_cold
-     - F, transistors, extracted bank
+     - S, schematic
+     - met
    * - trim_minus_corners
      - at least 50 ppm
-     - 82.2 ppm
-     - 62.0 ppm
+     - 89.05 ppm
+     - 65.26 ppm
      - ff_hot
-     - F, extracted bank
+     - S, extracted bank
+     - met
    * - trim_step_corners
      - at most 7 ppm
-     - 6.12 ppm
-     - 6.92 ppm
-     - ss_cold
-     - F, extracted bank
+     - 5.76 ppm
+     - 6.33 ppm
+     - ss_hot
+     - S, extracted bank
+     - met
    * - trim_proc_corners
      - at most 1 ppm
      - 0 ppm
      - 0 ppm
      - every corner
-     - F, extracted bank
+     - S, extracted bank
+     - met
    * - trim_rule
      - at most 2 ppm
-     - 0.113 ppm
-     - 0.113 ppm
+     - 0.004 ppm
+     - 0.004 ppm
      - tt
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
+     - met
    * - kick_plate
      - at least -0.6 V
-     - -0.428 V
-     - -0.512 V
+     - -0.417 V
+     - -0.502 V
      - ss_cold
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
+     - met
    * - kick_junction
      - at most 10 nA
-     - 0.004 nA
-     - 0.82 nA
+     - 0.003 nA
+     - 0.603 nA
      - ss_hot
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
+     - met
    * - restart_code
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
+     - met
    * - restart_error
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - F, transistors, extracted bank
+     - S, transistors, extracted bank
+     - met
    * - sleep_current
      - at most 1 uA
-     - 0.156 uA
-     - 0.346 uA
+     - 0.159 uA
+     - 0.450 uA
      - ff_hot
-     - F, analog top, extracted bank
+     - S, analog top, extracted bank
+     - met
    * - por_trip
      - 0.8 to 1.0 V
      - 0.897 V
      - 0.880 and 0.908 V
      - ff_hot, ss_hot
-     - F, schematic
+     - S, schematic
+     - met
    * - por_hold
      - at most 1.05 V
      - 0.763 V
      - 0.787 V
      - ss_cold
-     - F, schematic
+     - S, schematic
+     - met
    * - por_static
      - at most 1 uA
      - 0.154 uA
      - 0.275 uA
      - ff_hot
-     - F, schematic
-   * - model_fold
-     - -5 to +5%
-     - +0.13%
-     - +1.01%
-     - ff_hot
-     - F, model against transistors, extracted bank
+     - S, schematic
+     - met
    * - bank_step
      - 185 to 238.5 fF
      -
      - 194.0 and 237.9 fF
      - ff_hot, ss_hot
      - F, extracted layout
+     - met
    * - bank_off
      - at most 10 fF
      -
      - 7.19 fF
      - ss_hot
      - F, extracted layout
+     - met
 
 The flow rows have no typical figure, because the flow runs once and reports
 the logic library's slow corner (1.08 V, 125 C) and fast corner (1.32 V,
 -40 C). The bank rows have none because the run reports only their range.
 The kick rows do not run at ff_hot, where the clamp is shallowest.
 
+Three of the project's rows are missed, and each stands on the sign-off's
+pending list with its reason:
+
+* clock_settle. The clock enters 20 ppm of its final frequency 70.38 us
+  after RDY at tt, against 40 us (section 5.4). Three recorded attempts gave
+  70.4 us as built, 64.4 us with a 2 Mohm error-amplifier load and 50.8 us
+  with I_max at 300 uA, which the start-up model could not follow (section 4
+  of the note on the amplitude regulator). They leave the growth from the
+  trip to A_reg at I_max as the cause.
+* model_startup. The model reads start-up at 286.3 us at ss_hot against the
+  project's 250 us (236.2 to 244.0 us at the other corners). At ss_hot the
+  regulation is soft, and the clock stays more than 20 ppm high at I_max
+  until XI has nearly reached A_reg. The design was not changed.
+* model_energy. The model reads 75.04 nJ at tt against the project's 60 nJ,
+  because the core draws I_max (about 216 uA) from EN until XI nears A_reg,
+  some 200 us later. The locked energy row (100 nJ) holds. The design was not
+  changed.
+
 The sign-off plants the faults in the table below, each as a patch, and
-requires the named row or check to fail with it. Run F caught all four.
+requires the named row or check to fail with it. The fault stage of run S
+was stopped before it ended, so the figures come from the earlier runs that
+each entry names. The fault bias_mirror_ratio was run alone (run B), and
+rn_min failed at ss_hot. The other three were caught in run F, whose
+detector, loop logic and bank are those of this design.
 
 .. list-table::
    :header-rows: 1
@@ -510,6 +719,10 @@ requires the named row or check to fail with it. Run F caught all four.
      - Change
      - Caught by
      - Figure with the fault
+   * - bias_mirror_ratio
+     - the regulator's I_max mirror (MNA) drawn as one 1 um finger instead of four, so I_max falls to about a quarter
+     - rn_min
+     - 330.95 ohm at ss_hot, 466.35 ohm at the best corner (run B)
    * - det_offset_short
      - detector reference rppd drawn a tenth of its length
      - det_trip
@@ -518,11 +731,6 @@ requires the named row or check to fail with it. Run F caught all four.
      - prescaler reloads 1 after a slot, so the loop steps every 7 cycles
      - logic_bench
      - 35 failed checks (run F)
-   * - bias_mirror_ratio
-     - bias PMOS diode drawn 10 um wide, so the core runs at 40% of its
-       current
-     - startup
-     - 468.1 to 648.2 us, ss_hot and ff_hot outside (run F)
    * - layout_plate_open
      - bank via stack stops one level short, so no Via4 is drawn
      - LVS of the bank
@@ -535,8 +743,10 @@ requires the named row or check to fail with it. Run F caught all four.
 ------------------
 
 The start-up from EN is judged on a real-number model of the macro, written
-in SystemVerilog and run in Icarus. The motional current envelope Im starts
-at 5 nA and grows as
+in SystemVerilog and run in Icarus. Its parameters come from block runs in
+the model bench at the same corner, on transistors with the extracted bank.
+Every figure in this section is from run S unless it names another run. The
+motional current envelope Im starts at 5 nA and grows as
 
 ::
 
@@ -547,24 +757,41 @@ to XI, and Lm and Rm are the crystal's (section 3). Growth is held at zero
 until the core's bias has woken. For every code the model bench gives RN,
 the gain, the frequency and the XO to XI swing ratio at small signal and at
 the detector's trip amplitude. These come from AC runs of the analog top in
-which the core's compression, taken from a sine-driven run of the core, is
-folded in. Below the trip amplitude a figure moves from one value to the
+which the core's compression is folded in. The compression is taken from a
+run that drives the core, its bias and the regulator with the same sine on
+XI, so each drive level carries the core current that the regulator sets at
+that amplitude. Below the trip amplitude a figure moves from one value to the
 other in the square of the amplitude, and above it every other code follows
-the nominal code's curve in proportion. The nominal code also has a curve of
-the same figures against amplitude, 11 points from zero to past its settled
-amplitude.
+the nominal code's curve in proportion.
 
-The fold reads the settled frequency high, because near the settled amplitude
-the core's current gains a reactive part that it cannot carry. The nominal
-code's frequency is therefore moved to agree with three transients of the
-analog top at that code, at a third and at two thirds of the way from the trip
-amplitude to the settled amplitude and at the settled amplitude (section 3 of
-the note on the settled frequency in the start-up model). The correction is
-zero at the trip amplitude, where the fold holds within about 1 ppm, runs on
-straight lines between the three points and is held beyond the last. The
-table below gives the corrections (third_correction_ppm,
-twothirds_correction_ppm and settled_correction_ppm, run F,
-model).
+The regulated amplitude is found first, so that the nominal code's curve can
+be placed around it. A coarse core run at 1.6, 2.0, 2.4 and 2.8 times the
+trip amplitude gives a first crossing of Rm, and short regulated runs of the
+analog top at the nominal code (DETEN low, 30 cycles) then step until two of
+them lie on either side of Rm. A_reg is interpolated between them. The
+nominal code's curve holds 10 points from zero to 1.1 A_reg, six of them
+inside the regulation band from 0.8 to 1.1 A_reg. Each band level is held
+for five of the regulator's time constants and at least 120 cycles, and is
+measured over the last 30.
+
+The model follows the regulator with a first-order lag, whose time constant
+is the slowest 63% time of PC over the band levels. The nominal code's curve
+is read at the lagging amplitude, and the supply of the core, its bias and
+the regulator is a curve of its own, so the energy follows the falling core
+current. The clock is taken from XO, whose phase against the motional current
+turns as the core's Gm falls. A turning phase moves every clock edge, so the
+model adds the rate of change of XO's phase along the nominal curve, taken
+from the same AC runs, to the clock frequency (section 2 of the note on the
+start-up model with the regulator).
+
+The model bench checks the fold against transients of the analog top at
+code 0 and the nominal code at the trip amplitude, at the nominal code a
+third and two thirds of the way from the trip to A_reg, and at A_reg. The
+nominal code's frequency is moved to agree with the last three. The
+correction is zero at the trip amplitude, runs on straight lines between the
+points and is held beyond the last. The table below gives the corrections
+(third_correction_ppm, twothirds_correction_ppm and settled_correction_ppm,
+run S, model).
 
 .. list-table::
    :header-rows: 1
@@ -573,27 +800,60 @@ model).
    * - Corner
      - A third of the way
      - Two thirds of the way
-     - Settled amplitude
+     - A_reg
    * - tt
-     - +1.1 ppm
-     - -7.4 ppm
-     - -22.9 ppm
+     - +2.7 ppm
+     - +4.2 ppm
+     - -3.0 ppm
    * - ss_cold
-     - +0.7 ppm
-     - -3.4 ppm
-     - -18.7 ppm
+     - +2.6 ppm
+     - +3.5 ppm
+     - -0.4 ppm
    * - ss_hot
-     - +0.8 ppm
-     - -2.6 ppm
-     - -12.5 ppm
+     - +1.4 ppm
+     - +1.5 ppm
+     - -0.3 ppm
    * - ff_hot
-     - +0.1 ppm
-     - -12.0 ppm
-     - -25.0 ppm
+     - +1.5 ppm
+     - -3.4 ppm
+     - -11.6 ppm
 
-The pull grows faster than the amplitude, so the correction bends down
-towards the settled point. Between the three points the shape is still a
-straight line.
+The checks start with the regulator's nodes at the values that the core run
+gives at their amplitudes, and the bench fails if PC moves by more than
+15 mV over a check's fitted cycles. From the hold node to PC the regulator
+has a gain of about 10, so this stands for about 1.5 mV of XI's peak. The
+table below gives the regulated point that the model bench finds (run S,
+model parameters from transistors with the extracted bank).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - A_reg, model bench
+     - Regulator lag
+     - Envelope time constant at A_reg
+     - PC drift in the check at A_reg
+   * - tt
+     - 252.9 mV
+     - 1.11 us
+     - 12.7 us
+     - -8.9 mV
+   * - ss_cold
+     - 264.1 mV
+     - 1.99 us
+     - 16.6 us
+     - -3.3 mV
+   * - ss_hot
+     - 234.8 mV
+     - 1.33 us
+     - 22.9 us
+     - -6.1 mV
+   * - ff_hot
+     - 244.4 mV
+     - 0.57 us
+     - 18.4 us
+     - -5.7 mV
 
 DET is asserted while DETEN is high and V1 is at or above the trip amplitude
 of the macro's own detector at that corner. The squarer clocks once XO
@@ -601,20 +861,20 @@ reaches 10 mV. Its delay falls as XO grows, so the clock runs off the
 crystal's frequency while the envelope moves. The loop RTL, the same source
 that is synthesised, runs on that clock at f(code) and drives the bank
 thermometer. The supply current is the sum of the analog branches at rest,
-the squarer's current against XO's amplitude and the detector while DETEN is
-high. The loop logic is left out of it, because as kit cells it is too slow
-to simulate in the bench. It draws about 0.6 uA after RDY, and even 10 uA
-during the ramp would add under 0.6 nJ.
+the core's supply curve at the lagging amplitude, the squarer's current
+against XO's amplitude and the detector while DETEN is high. The loop logic
+is left out of it, because as kit cells it is too slow to simulate in the
+bench. It draws about 0.6 uA after RDY, and even 10 uA during the ramp would
+add under 0.6 nJ.
 
 Start-up is the time from EN to the last 0.1 us sample outside 20 ppm of the
 final frequency, with the bank at TRIM and the envelope settled. The energy
 is VDD times the charge drawn from EN to that instant. The table below gives
-the model's figures at each corner with TRIM at 41 (run F,
-model).
+the model's figures at each corner with TRIM at 41 (run S, model).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 14 14 14 15 14 15
 
    * - Corner
      - Trip amplitude
@@ -624,65 +884,69 @@ model).
      - energy
      - Settled XI amplitude
    * - tt
-     - 122.0 mV
-     - 223.4 us
-     - 256.8 us
-     - 384.8 us
-     - 62.61 nJ
-     - 353.5 mV
+     - 108.3 mV
+     - 150.7 us
+     - 164.7 us
+     - 236.2 us
+     - 75.04 nJ
+     - 256.3 mV
    * - ss_cold
-     - 125.3 mV
-     - 206.6 us
-     - 245.6 us
-     - 308.3 us
-     - 38.51 nJ
-     - 387.1 mV
+     - 109.4 mV
+     - 146.3 us
+     - 163.9 us
+     - 243.3 us
+     - 59.42 nJ
+     - 266.2 mV
    * - ss_hot
-     - 131.0 mV
-     - 279.6 us
-     - 326.6 us
-     - 392.6 us
-     - 50.68 nJ
-     - 353.3 mV
+     - 130.9 mV
+     - 190.1 us
+     - 214.7 us
+     - 286.3 us
+     - 68.73 nJ
+     - 236.3 mV
    * - ff_hot
-     - 105.2 mV
-     - 237.0 us
-     - 264.9 us
-     - 383.3 us
-     - 82.67 nJ
-     - 307.7 mV
+     - 113.0 mV
+     - 160.5 us
+     - 174.1 us
+     - 244.0 us
+     - 97.71 nJ
+     - 250.6 mV
 
-The energy is specified at tt only. The figure below shows the XI amplitude
-on a log scale and the bank code against time at every corner.
+The energy is specified at tt only. At ff_hot the squarer's idle current is
+the largest (129 uA with no signal on XO in the model bench), which makes
+that corner's energy 97.71 nJ. The figure below shows the XI amplitude on a
+log scale, the bank code and the clock's error from its final frequency
+against time at every corner. The error is clipped at 200 ppm, and the
+single samples that reach the lower edge during the ramp hold the period in
+which a bank step falls.
 
 .. figure:: plots/cisvel_model_start.png
-   :alt: XI amplitude on a log scale and bank code against time from EN, model, four corners
+   :alt: XI amplitude on a log scale, bank code and clock error against time from EN, model, four corners
 
-   Start-up envelope and bank code, run F, model.
+   Start-up envelope, bank code and clock error, run S, model.
 
 The envelope grows exponentially at code 0 until DET, and RDY follows DET
-by 33.4 us at tt and 47.0 us at ss_hot. The clock comes within 20 ppm of its
-final frequency for good 128.0 us after RDY at tt and 66.0 us after RDY at
-ss_hot, as the figure below shows.
+by 14.1 us at tt and 24.6 us at ss_hot. After RDY the core still runs near
+I_max while XI grows towards A_reg, and the clock stands 66 to 87 ppm above
+its final frequency at tt and 48 to 70 ppm at ss_hot. It peaks while the
+regulator cuts the current, at 182 ppm 49.8 us after RDY at tt and 93 ppm
+40.8 us after RDY at ss_hot, and comes within 20 ppm for good 71.5 us after
+RDY at tt and 71.6 us at ss_hot, as the figure below shows.
 
 .. figure:: plots/cisvel_model_settle.png
    :alt: clock frequency error from the final frequency against time from RDY, model, tt and ss_hot
 
    Clock frequency after RDY against the final frequency, with the 20 ppm
-   band, run F, model.
-
-The steps in these curves fall where XO crosses a point of the squarer's
-delay table, at which the slope of the delay against amplitude changes. At ss_hot the clock enters the band at such a step, and at tt
-between two of them.
+   band, run S, model.
 
 5.2 Agreement with transistors
 ------------------------------
 
 The agree bench runs the analog top on transistors at code 0 for 400 cycles
-from about 5.2 mV on XI and fits the envelope's time constant over 389 of
+from about 5.3 mV on XI and fits the envelope's time constant over 389 of
 them. The model's time constant at the same corner is
 ``2 Lm / (|RN| - Rm)``. The table below compares them (row tau_agree,
-run F).
+run S, transistors with the extracted bank).
 
 .. list-table::
    :header-rows: 1
@@ -695,87 +959,83 @@ run F).
      - RN, model
      - RN, transistors
    * - tt
-     - 20.536 us
-     - 20.614 us
-     - 0.38%
-     - 584.0 ohm
-     - 581.9 ohm
-   * - ss_cold
-     - 18.670 us
-     - 18.746 us
-     - 0.41%
-     - 640.4 ohm
-     - 637.9 ohm
-   * - ss_hot
-     - 25.489 us
-     - 25.555 us
-     - 0.26%
-     - 474.4 ohm
-     - 473.2 ohm
-   * - ff_hot
-     - 22.288 us
-     - 22.363 us
+     - 13.943 us
+     - 13.991 us
      - 0.34%
-     - 539.7 ohm
-     - 537.9 ohm
+     - 850.7 ohm
+     - 847.8 ohm
+   * - ss_cold
+     - 13.372 us
+     - 13.419 us
+     - 0.35%
+     - 886.2 ohm
+     - 883.1 ohm
+   * - ss_hot
+     - 17.265 us
+     - 17.309 us
+     - 0.26%
+     - 690.9 ohm
+     - 689.1 ohm
+   * - ff_hot
+     - 14.704 us
+     - 14.751 us
+     - 0.32%
+     - 807.7 ohm
+     - 805.2 ohm
 
-The model bench checks the folded compression against transients of the
-analog top at code 0 and the nominal code at the trip amplitude, and at the
-nominal code at its settled amplitude, which also set the corrections of
-section 5.1. The table below gives the errors of RN (run F). The nominal code at the trip is the row model_fold.
+The table below gives the errors of RN in the model bench's checks (run S),
+as a percentage of the transient's RN and, at A_reg, where RN is only a few
+tens of ohms, in ohms. The nominal code at the trip is the row model_fold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 16 21 21 21 21
 
    * - Corner
      - Code 0 at the trip
      - Code 41 at the trip
-     - Code 41 settled
+     - Code 41, two thirds of the way
+     - Code 41 at A_reg
    * - tt
-     - +3.6%
-     - +0.13%
-     - -1.2 ohm
+     - +5.3%
+     - +0.47%
+     - +3.2%
+     - +7.6 ohm
    * - ss_cold
-     - +3.4%
-     - -0.16%
-     - -0.1 ohm
+     - +4.6%
+     - +0.32%
+     - +0.05%
+     - +12.1 ohm
    * - ss_hot
-     - +2.9%
-     - +0.11%
-     - +1.3 ohm
+     - +4.3%
+     - +0.28%
+     - +0.96%
+     - +3.3 ohm
    * - ff_hot
-     - +9.7%
-     - +1.01%
-     - -2.4 ohm
+     - +11.1%
+     - +2.17%
+     - +10.3%
+     - +6.1 ohm
 
-At code 0 the fold reads RN 3 to 10% high at the trip amplitude, so the
+At code 0 the fold reads RN 4 to 11% high at the trip amplitude, so the
 model reaches DET slightly early. The small-signal growth, which sets most of
 the time to DET, is the one that tau_agree confirms.
 
 5.3 Whole start on transistors
 ------------------------------
 
-Run L starts the whole macro on transistors, with the loop logic through
-d_cosim, from EN with 5 nA in the motional arm and TRIM at 41. It is too long
-for CI.
-
+Runs L start the whole macro on transistors, with the loop logic through
+d_cosim, from EN with 5 nA in the motional arm and TRIM at 41. Each runs for
+450 us at 100 steps a cycle with trapezoidal integration, too long for CI.
 The run records the XI amplitude, rounded to 10 uV, and the bank code once a
 microsecond. Only every fourth bank line is saved, so the code is resolved to
-steps of 4. In run L RDY rose 245.9 us after EN, 10.9 us before the model's
-256.8 us. The figure below sets the run beside the model at tt. The two
-envelopes grow at the same rate, and the transistors are about 7 us ahead
-already at 1 mV (114.4 against 122.0 us), so the difference arises in the
-first microseconds after EN, while XI settles to its bias point. At 448 us
-the XI amplitude is 308.9 mV on transistors and 303.8 mV in the model (run F). The
-record holds no frequency, so run L gives no start-up time by the 20 ppm
-criterion.
-
-.. figure:: plots/cisvel_start_compare_tt.png
-   :alt: XI amplitude on a log scale and bank code against time from EN at tt, model and transistors
-
-   Start-up from 5 nA at tt, run F (model) and run L (transistors with the
-   extracted bank).
+steps of 4. The clock frequency of each 5 us window is the least-squares
+slope of its rising edges, and the window table also holds XI's amplitude,
+PC and the core current. The final frequency is that of the last window,
+taken only if PC's window mean moved by no more than 1 mV a window over the
+last 50 us, and start-up is the end of the last window that is unclocked or
+more than 20 ppm from it. The bench fails unless the clock then stays inside
+the band for 50 us.
 
 5.4 Start from a preset arm
 ---------------------------
@@ -783,62 +1043,58 @@ criterion.
 The start bench runs the whole macro on transistors, with the loop logic in
 Icarus, from EN at tt with TRIM at 41. The crystal's motional arm is preset to
 90% of the motional current that holds the detector's trip at code 0, so
-that the loop still needs growth to start stepping, and the run ends when RDY
-rises. In run F the detector tripped at 121.96 mV on XI, the preset was
-184.89 uA peak, and RDY rose 33.06 us after EN with the bank at code 41 (row
-function_tt). The bench keeps CLK and RDY only. The figure below shows the
-highest and lowest CLK level in each oscillator cycle, and RDY, from that run.
+that the loop still needs growth to start stepping, and the run goes on for
+100 us after RDY. In run S the detector tripped at 108.34 mV on XI, the
+preset was 176.59 uA peak, and RDY rose 17.52 us after EN with the bank at
+code 41 (row function_tt). The bench keeps CLK, RDY and PC. The figure below
+shows the highest and lowest CLK level in each oscillator cycle, and RDY,
+from that run.
 
 .. figure:: plots/cisvel_start_tt.png
    :alt: CLK high and low levels per cycle and RDY against time, start bench at tt
 
-   Start-up from a preset arm at tt, run F, transistors with the extracted
+   Start-up from a preset arm at tt, run S, transistors with the extracted
    bank.
+
+The clock frequency of each 2 us window is taken from its edges and set
+against the final frequency, the mean over the last 10 us, in which PC moved
+by 2.62 mV. After RDY the clock stands 63 to 78 ppm above its final
+frequency while the core runs at I_max and XI grows, rises to 131 ppm about
+50 us after RDY while the regulator cuts the current and PC rises from
+0.34 V to 0.64 V, and enters 20 ppm of its final frequency for good 70.38 us
+after RDY (row clock_settle, against 40 us, missed). Note that the run's
+absolute frequency reads about 320 ppm low, because the crystal is
+integrated at 100 steps a cycle. Differences over time in one run are nearly
+untouched by that.
 
 The loop run starts with the arm preset to the motional current that holds
 the detection threshold at the nominal code. It reaches the nominal code in
-342.0 oscillator cycles at tt and 358.5 cycles at ss_cold, the slowest corner
-(run F), with every clock cycle at its rails.
+351.0 oscillator cycles at tt and 374.4 cycles at ss_cold, the slowest corner
+(run S), with every clock cycle at its rails.
 
-5.5 Settling after RDY on transistors
--------------------------------------
+5.5 Regulated amplitude over the start
+--------------------------------------
 
-The start bench stops at RDY, so runs R hold the analog top at the nominal
-code with DETEN low, from the motional current that holds the trip amplitude
-there, for 400 us. The clock frequency of each 10 us window is the
-least-squares slope of its rising edges. The figure below sets each window
-against the last one (385 us after the preset) beside the model after RDY,
-taken against its own frequency 385 us after RDY. The first window of each
-run, which holds the step of the preset, is left out.
-
-.. figure:: plots/cisvel_settle_compare.png
-   :alt: clock frequency error against the frequency 385 us on, against time after RDY or the preset, model and transistors at tt and ss_hot
-
-   Clock frequency after RDY, run F (model) and runs R (transistors with the
-   extracted bank), with the 20 ppm line.
-
-Measured in this way, the clock is within 20 ppm from 150 us on at tt and
-from 60 us on at ss_hot on transistors, against 115.7 us and 65.9 us in the
-model. Up to about 300 mV the two envelopes stay within 6 mV of each other at
-equal times after RDY (section 3 of the note on clock settling after RDY).
-Added to RDY in run L, the tt figure puts start-up at about 396 us. The
-envelope had not quite settled at 385 us, and a continuation of the last
-windows puts the final frequency about 6 ppm lower at tt, which would give
-about 436 us (13% under 500 us). The design was not changed, and the margin
-stays an open item (section 12).
+The regulator's action over a whole start is seen in runs L, whose windows
+hold XI's amplitude and the core current (section 5.3).
 
 6. Trim
 =======
 
 The frequency of each bank code is the resonance of the motional arm with
-the impedance that the circuit presents to it, from an AC run of the analog
-top at each code (the trim bench). The figure below gives it as the error
-from 24.000 MHz at every corner, with the +-50 ppm window around 24.000 MHz.
+the impedance that the circuit presents to it once settled (the trim bench,
+run S, extracted bank). The core's gm is taken where it has fallen until the
+circuit presents exactly -Rm to the arm, by an AC solve of the analog top
+with DETEN low and a bench-only transconductance that takes back part of the
+core's gm (section 1 of the note on production trim). The figure below gives
+each code's frequency as the error from 24.000 MHz at every corner, with the
++-50 ppm window around 24.000 MHz. The ss_cold and ss_hot curves lie within
+0.1 ppm of each other.
 
 .. figure:: plots/cisvel_frequency.png
    :alt: frequency error from 24.000 MHz against bank code at four corners
 
-   Frequency against bank code, run F, extracted bank.
+   Frequency at the settled gm against bank code, run S, extracted bank.
 
 The table below gives the figures of the same runs. The range and step are
 taken around the code nearest 24.000 MHz.
@@ -854,42 +1110,75 @@ taken around the code nearest 24.000 MHz.
      - Range below
      - Largest step in +-50 ppm
    * - tt
-     - 41
-     - -2.0 ppm
-     - 418.4 ppm
-     - 82.2 ppm
-     - 6.12 ppm
+     - 38
+     - -13.5 ppm
+     - 306.8 ppm
+     - 89.1 ppm
+     - 5.76 ppm
    * - ss_cold
-     - 36
-     - -24.7 ppm
-     - 407.6 ppm
-     - 104.8 ppm
-     - 6.92 ppm
+     - 33
+     - -36.0 ppm
+     - 285.9 ppm
+     - 110.4 ppm
+     - 6.33 ppm
    * - ss_hot
-     - 35
-     - -29.1 ppm
-     - 359.7 ppm
-     - 106.4 ppm
-     - 6.69 ppm
+     - 33
+     - -36.0 ppm
+     - 286.0 ppm
+     - 110.4 ppm
+     - 6.33 ppm
    * - ff_hot
-     - 46
-     - +24.6 ppm
-     - 431.6 ppm
-     - 62.0 ppm
-     - 5.59 ppm
+     - 44
+     - +11.9 ppm
+     - 328.6 ppm
+     - 65.3 ppm
+     - 5.15 ppm
 
-These are small-signal frequencies, taken at the core's full gm. The
-oscillator settles where the core's gm has fallen until the circuit presents
-exactly -Rm to the arm, and where the core's large signal adds load to XI and
-XO, so its frequency differs from these. The trim rule takes each code's
-frequency at that point in two parts. An AC solve of the analog top finds the
-frequency at the settled gm, and drive runs at codes 0, 10 and 60 add the load
-of the core's large signal, which is taken on straight lines in code between
-them (section 11). The trimrule bench checks the rule against settled
-transients of the analog top at codes 10 and 60, with the arm preset and
-zero growth over the last 100 of 300 cycles. The table below gives its
-figures at tt (row trim_rule, run F, transistors, extracted bank), as errors
-from 24.000 MHz.
+At the DC operating point the regulator gives I_max and the core runs at its
+full small-signal gm, which acts on the frequency through Cp and reads every
+code high. The trim bench prints those figures beside the judged ones,
+without a row, and the table below gives them (run S).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Code nearest 24.000 MHz
+     - Range above
+     - Largest step in +-50 ppm
+     - Shift at the settled code
+   * - tt
+     - 44
+     - 569.9 ppm
+     - 6.56 ppm
+     - +36.0 ppm
+   * - ss_cold
+     - 39
+     - 547.9 ppm
+     - 7.21 ppm
+     - +39.2 ppm
+   * - ss_hot
+     - 37
+     - 450.1 ppm
+     - 7.12 ppm
+     - +23.8 ppm
+   * - ff_hot
+     - 51
+     - 597.8 ppm
+     - 5.72 ppm
+     - +33.5 ppm
+
+The large signal of the settled swing adds load to XI and XO beyond the AC
+solve. The trim rule takes each code's frequency in two parts. The AC solve
+finds the frequency at the settled gm, and drive runs at codes 0, 10 and 60
+add the load of the core's large signal, which is taken on straight lines in
+code between them (section 11). The trimrule bench checks the rule against
+settled transients of the analog top at codes 10 and 60, with the arm preset
+2% on either side of the settled swing (256.1 mV at tt) and zero growth
+interpolated between the two runs over the last 100 of 300 cycles. The table
+below gives its figures at tt (row trim_rule, run S, transistors, extracted
+bank), as errors from 24.000 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -900,37 +1189,38 @@ from 24.000 MHz.
      - Code 60
      - Span from 10 to 60
    * - AC solve at the settled gm
-     - +188.142 ppm
-     - -80.790 ppm
-     - 268.932 ppm
+     - +187.815 ppm
+     - -80.797 ppm
+     - 268.612 ppm
    * - trim rule, with the added load
-     - +132.649 ppm
-     - -84.886 ppm
-     - 217.535 ppm
+     - +179.821 ppm
+     - -80.734 ppm
+     - 260.555 ppm
    * - settled transient
-     - +132.352 ppm
-     - -85.296 ppm
-     - 217.648 ppm
+     - +179.760 ppm
+     - -80.791 ppm
+     - 260.551 ppm
    * - added load
-     - 0.668 pF
-     - 0.153 pF
+     - 0.0884 pF
+     - -0.0023 pF
      -
 
-The rule reads the span 0.113 ppm short of the transients, against 51.3 ppm
-for the AC solve alone.
+The rule reads the span 0.004 ppm over the transients, against 8.06 ppm for
+the AC solve alone.
 
 7. Negative resistance
 ======================
 
 The negative resistance is -Re of the impedance that the circuit presents to
-the motional arm, at the arm's resonance, from the same AC runs. The figure
-below gives it against the bank code at every corner, with the specification's
-limits at code 0 and at the nominal code.
+the motional arm, at the arm's resonance, from the AC runs at the DC
+operating point, where the regulator gives I_max (run S, extracted bank).
+The figure below gives it against the bank code at every corner, with the
+specification's limits at code 0 and at the nominal code.
 
 .. figure:: plots/cisvel_rn.png
    :alt: negative resistance against bank code at four corners
 
-   Negative resistance against bank code, run F, extracted bank.
+   Negative resistance against bank code, run S, extracted bank.
 
 The table below gives the figures at code 0, at the nominal code 41 and at
 code 63.
@@ -944,29 +1234,33 @@ code 63.
      - Code 41
      - Code 63
    * - tt
-     - 584.0 ohm
-     - 189.7 ohm
-     - 123.0 ohm
+     - 850.7 ohm
+     - 319.0 ohm
+     - 209.2 ohm
    * - ss_cold
-     - 640.4 ohm
-     - 195.4 ohm
-     - 124.6 ohm
+     - 886.2 ohm
+     - 307.1 ohm
+     - 197.8 ohm
    * - ss_hot
-     - 474.4 ohm
-     - 139.2 ohm
-     - 88.2 ohm
+     - 690.9 ohm
+     - 221.6 ohm
+     - 141.8 ohm
    * - ff_hot
-     - 539.7 ohm
-     - 189.4 ohm
-     - 125.2 ohm
+     - 807.7 ohm
+     - 331.5 ohm
+     - 222.1 ohm
 
 8. Supply current
 =================
 
-The steady supply current is 123.7 uA at tt (row idd, run F). It is the sum
+The steady supply current is 118.9 uA at tt (row idd, run S). It is the sum
 of the analog top oscillating at the nominal code with DETEN low and of the
-loop logic as kit cells idling after RDY, whose clock is gated. The table
-below splits it and adds the figures of single blocks, all from run F at tt.
+loop logic as kit cells idling after RDY, whose clock is gated. The current
+bench presets the arm at three amplitudes around A_reg and takes the analog
+current at zero envelope growth, interpolated in the growth rate between the
+two runs that bracket it, which drew 241.3 and 75.9 uA. The table below
+splits the figure and adds the figures of single blocks, all from run S at
+tt.
 
 .. list-table::
    :header-rows: 1
@@ -976,11 +1270,17 @@ below splits it and adds the figures of single blocks, all from run F at tt.
      - Current at tt
      - Source
    * - analog top, oscillating at code 41, DETEN low
-     - 123.15 uA
-     - current bench, extracted bank
+     - 118.36 uA
+     - current bench, transistors, extracted bank
    * - loop logic as kit cells, idle after RDY
      - 0.57 uA
      - current bench, transistors
+   * - core at I_max, XI still
+     - 216.4 uA
+     - wake bench, analog top, extracted bank
+   * - core at the regulated point, code 41
+     - 41.5 uA
+     - alcloop bench, transistors, extracted bank
    * - squarer, 34 mV on XO
      - 21.4 uA
      - sq bench, schematic
@@ -991,39 +1291,40 @@ below splits it and adds the figures of single blocks, all from run F at tt.
      - 2.93 uA
      - det bench, schematic
    * - analog top with EN and DETEN low
-     - 0.156 uA
+     - 0.159 uA
      - sleep bench, extracted bank
 
 The figure below shows the model's supply current from EN at every corner.
-It starts high because the squarer idles at its switching point while XO is
-small, and it falls as XO grows and again at RDY, when the detector is
-switched off. At ff_hot the model bench's squarer draws 129 uA with no
-signal on XO, which makes that corner's start-up energy the largest
-(82.67 nJ). At tt the model ends at 124.2 uA, against 123.7 uA for the
-transistors with the logic.
+It starts with the core at I_max and the squarer idling at its switching
+point while XO is small. It falls as XO grows, again at RDY, when the
+detector is switched off, and most as the regulator cuts the core's current.
+At tt the model ends at 87.3 uA, 31.6 uA under the current bench's figure
+with the logic. The model takes the regulated core current from its band
+levels, while the current bench interpolates across the steep part of the
+regulator's curve.
 
 .. figure:: plots/cisvel_model_supply.png
    :alt: supply current against time from EN, model, four corners
 
-   Supply current during start-up, run F, model without
-   the loop logic.
+   Supply current during start-up, run S, model without the loop logic.
 
-With EN low the analog top draws at most 0.346 uA, at ff_hot (row
-sleep_current, run F). That figure leaves out the loop logic.
+With EN low the analog top draws at most 0.450 uA, at ff_hot (row
+sleep_current, run S). That figure leaves out the loop logic.
 
 9. Phase noise
 ==============
 
 Phase noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. The noise bench takes three densities at the oscillation frequency
-at the nominal code. The first is the noise voltage in series with the
-motional arm, which the resonator turns into phase noise near the carrier.
-The second is the noise on XO and the third is the squarer's own noise,
-referred to XO, with the squarer self-biased at its switching point and
-loaded by one standard-cell input. The last two, referred to the steady
-swing, form the floor.
-The steady amplitude is taken as XO's DC less 50 mV. The table below gives
-the terms of run F at tt.
+at the nominal code, at the DC operating point (run S, extracted bank). The
+first is the noise voltage in series with the motional arm, which the
+resonator turns into phase noise near the carrier. The second is the noise on
+XO and the third is the squarer's own noise, referred to XO, with the
+squarer self-biased at its switching point and loaded by one standard-cell
+input. The last two, referred to the swing, form the floor. The carrier is
+taken at 172.5 mV on XI, the lowest regulated amplitude that the row
+reg_amplitude admits, so the estimate bounds the noise from above. The table
+below gives the terms at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1033,19 +1334,19 @@ the terms of run F at tt.
      - Value
      - Unit
    * - noise in series with the arm
-     - 2.084
+     - 2.747
      - nV/sqrt(Hz)
-   * - motional current, peak
-     - 900.9
+   * - motional current, peak, at 172.5 mV on XI
+     - 515.6
      - uA
    * - noise on XO
-     - 2.270
+     - 2.996
      - nV/sqrt(Hz)
    * - squarer's input noise, referred to XO
      - 13.651
      - nV/sqrt(Hz)
    * - phase noise at 100 kHz offset
-     - -146.8
+     - -141.8
      - dBc/Hz
 
 The squarer's term sets the figure. The estimate leaves out the up-conversion
@@ -1065,8 +1366,8 @@ The bank is the drawn block. It is placed as a common-centroid array of 14 by
 and the two units of each code point-symmetric about the centre. Each switch
 sits under its own unit with its own substrate tap. The cell is 392.0 by
 209.3 um. It has no DRC error in the kit's deck and matches its schematic in
-LVS, 254 devices and 67 ports (run F, signoff/cisvel_bank.toml). The figure
-below shows its metal stack.
+LVS, 254 devices and 67 ports (run F, signoff/cisvel_bank.toml, on the same
+layout). The figure below shows its metal stack.
 
 .. figure:: plots/cisvel_bank_layout.png
    :alt: metal stack of the bank layout
@@ -1086,19 +1387,19 @@ step schedule at every edge, the clock gating after RDY, and the clearing of
 the outputs by EN and PORB. The other three run the RTL around the start-up
 model, on the committed tt parameter set, with TRIM at 41, 63 and 0, and
 check that code, RDY and DETEN follow DET at every edge and that the loop
-clock stops after RDY. In run F it made 166 checks with no failure, and RDY
-rose 256.78 us after EN in the ramp to 41 (row logic_bench).
+clock stops after RDY. In run S it made 166 checks with no failure (row
+logic_bench).
 
 The reset test simulates the synthesised netlist of kit cells in six copies,
 one for each pairing of a clock that runs, is held low or is held high with a
-reset by EN or by PORB. Every copy powers up with its flip-flops unknown
-(390 unknown bits in all), and after reset none of the 1020 output samples
-is unknown (row logic_reset).
+reset by EN or by PORB. Every copy powers up with its flip-flops unknown, and
+after reset none of the 1020 output samples is unknown (row logic_reset,
+run S).
 
 The flow maps each clock gate to the kit's integrated gate cell
 (sg13g2_lgcp_1, two in the routed netlist) and builds the clock trees with
 50 um between buffers. The clock is 41.667 ns with a 5% derate. The table
-below gives the routed logic's figures (run F).
+below gives the routed logic's figures (run S).
 
 .. list-table::
    :header-rows: 1
@@ -1126,25 +1427,23 @@ after RDY, when the detector is off and the oscillator has settled. The
 procedure ``trim::code`` in trim/cisvel_trim.tcl reads the committed trim
 table and returns TRIM. The table holds the settled frequency of every code
 at tt with the crystal's nominal values. It is made by ``make trim-table``
-from the extracted bank, with 64 codes of AC runs and six drive runs, and
-must be made again whenever the bank changes.
+from the analog top with the extracted bank, with 64 codes of AC runs and
+drive runs at three codes, and must be made again whenever the bank, the core
+or the regulator changes. The committed table puts code 38 at -2.2 ppm and
+code 41 at -15.1 ppm from 24.000 MHz.
 
 Each code's frequency in the table is the arm's resonance with the load of
 the AC solve at the settled gm plus the load that the core's large signal
-adds. The AC solve runs the analog top with DETEN low and a bench-only
-transconductance that takes back part of the core's gm, and finds the
-frequency at which the circuit presents exactly -Rm to the arm (section 1 of
-the note on production trim). The added load is measured at codes 0, 10 and
-60 and taken on straight lines in code between them. Each drive run
-simulates the analog top at a static code with the arm replaced by a cosine
-current from XO into XI at the AC solve's frequency, for 300 cycles at 100
-steps a cycle. The impedance that the arm sees is the ratio of the
-fundamentals over the last 100 cycles, and the drive at which -Re(Z) equals
-Rm is found between 1.1 and 1.3 mA, with up to three secant steps more. Its
-reactance gives the large-signal load (section 1 of the note on trim rule
-attempts). A straight line from code 10 to code 60 alone would put code 0
-about 7 ppm off, which is why code 0 is an anchor. The table carries the
-anchors as large_code_N and large_f_N.
+adds. The added load is measured at codes 0, 10 and 60 and taken on straight
+lines in code between them. Each drive run simulates the analog top at a
+static code with the arm replaced by a cosine current from XO into XI at the
+AC solve's frequency, for 300 cycles at 100 steps a cycle, and the impedance
+that the arm sees is the ratio of the fundamentals over the last 100 cycles.
+The first two drives are sized for 220 and 290 mV on XI, around the
+regulated swing. The regulator makes -Re(Z) steep near the settled drive, so the bracket
+on Rm is halved until it spans 3%, in up to four rounds. Its reactance gives
+the large-signal load (section 1 of the note on trim rule attempts). The
+table carries the anchors as large_code_N and large_f_N.
 
 The procedure turns each code's frequency into a load through
 f = fs sqrt(1 + Cm/Ceff). The board's share of Ceff (3.5 pF) is fixed, and the
@@ -1160,7 +1459,7 @@ solve with the table's added load, which is taken at tt, trims from the
 nominal code alone and prints the chosen code's error less the best code's.
 At each corner it trims crystals at -30, 0 and +30 ppm, and at tt it trims
 10 mismatch samples, each with a crystal offset drawn from its seed. The
-table below gives the codes chosen at the corners (run F, extracted bank).
+table below gives the codes chosen at the corners (run S, extracted bank).
 
 .. list-table::
    :header-rows: 1
@@ -1172,28 +1471,28 @@ table below gives the codes chosen at the corners (run F, extracted bank).
      - Crystal at +30 ppm
      - Worst excess
    * - tt
-     - 27
-     - 34
-     - 42
+     - 31
+     - 37
+     - 45
      - 0 ppm
    * - ss_cold
-     - 23
-     - 29
-     - 36
+     - 27
+     - 33
+     - 39
      - 0 ppm
    * - ss_hot
-     - 23
-     - 29
-     - 36
+     - 27
+     - 33
+     - 39
      - 0 ppm
    * - ff_hot
-     - 33
-     - 40
-     - 49
+     - 36
+     - 43
+     - 51
      - 0 ppm
 
 Every code chosen is the best code. The 10 samples at tt, with crystal
-offsets from -21.8 to +25.7 ppm, chose codes 29 to 41, each the best one, so
+offsets from -21.8 to +25.7 ppm, chose codes 33 to 44, each the best one, so
 trim_proc is 0 ppm.
 
 12. Open items
@@ -1201,6 +1500,18 @@ trim_proc is 0 ppm.
 
 The sign-off's pending list holds the items below.
 
+* The clock enters 20 ppm of its final frequency 70.38 us after RDY at tt,
+  against the 40 us of clock_settle (section 5.4). Three recorded attempts
+  leave the growth from the trip to A_reg at I_max as the cause.
+* The model reads start-up at 286.3 us at ss_hot, against the 250 us of
+  model_startup, and the transistors of an earlier long run of the same regulator agreed at
+  284.9 us (section 4 of the note on the start-up model with the
+  regulator). At ss_hot the regulation is soft, and the clock stays more than
+  20 ppm high at I_max until XI has nearly reached A_reg. The design was not
+  changed.
+* The model reads start-up energy at 75.04 nJ at tt, against the 60 nJ of
+  model_energy, because the core draws I_max from EN until XI nears A_reg.
+  The locked energy row (100 nJ) holds, and the design was not changed.
 * The sleep current leaves out the loop logic. As kit cells on VDD the logic
   alone leaks 0.044 uA at tt, 0.034 uA at ss_hot and 2.28 uA at ff_hot
   (operating point and a run from a supply ramp, scratch bench, schematic),
@@ -1212,8 +1523,6 @@ The sign-off's pending list holds the items below.
   fast passives (crossing run of the det bench, schematic), under the 102 mV
   of det_trip. The trip offset is a bias current times rhigh and rppd, which
   follow the passives.
-* The start-up margin is open. By the model the worst start-up is 392.6 us at
-  ss_hot, 21.5% under 500 us. The long transistor runs outside CI put tt at
-  396 us against the frequency 385 us after RDY, and at about 436 us (13%
-  under) if the final frequency lies where a continuation of the last windows
-  puts it (section 5.5). The design was not changed.
+* The list still carries an item for this datasheet, whose figures and
+  curves came from run F, before the amplitude regulator. This edition takes
+  them from run S and runs L.
