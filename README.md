@@ -7,7 +7,7 @@ amplitude-gated loop then raises a thermometer-coded cap_cmim bank on both
 crystal nodes, one code every 8 oscillator cycles, up to the static trim code.
 The bank then holds, RDY is asserted and the detector is switched off. An
 amplitude regulator runs the core at about 200 uA while XI is small and cuts
-its current as XI reaches the regulated amplitude, near 250 mV.
+its current to about 40 uA as XI reaches the regulated amplitude, near 250 mV.
 
 ```
  IBIAS --> bias --PB--> regulator --PC--> core (NMOS gm, PMOS source, Rb)
@@ -79,96 +79,122 @@ block runs at the same corner (scripts/model_params.tcl). The datasheet,
 ## 3. Results
 
 The table below gives the figures of the specification's rows. They come from
-`bash .ci/run` on a clean clone of commit a444623 with an empty HOME, which
-ended SIGNOFF PASS for both `signoff/cisvel.toml` and `signoff/cisvel_bank.toml`.
-Every bench simulates the drawn bank from its extraction and the other cells
-from their schematics, so a row whose figure depends on the bank (rn, trim,
-loop, kick, model, agree) is on the extracted bank.
+the sign-off run of db6d28e: `bash .ci/run` on a clean clone of commit
+db6d28e, whose spec stage ran `signoff run` on `signoff/cisvel.toml`. Its
+fault stage was stopped before it ended. Every bench that holds the analog
+top simulates the drawn bank from its extraction and the other cells (bias,
+regulator, core, detector, squarer, power-on reset) from their schematics, so
+the sign-off labels those rows "met on the schematic". The model rows run the
+start-up model on parameters from the same benches.
 
 | Row             | Limit            | Worst figure        | Where             | Source      |
 |-----------------|------------------|---------------------|-------------------|-------------|
-| rn_min          | at least 400 ohm | 474.4 ohm           | ss_hot            | transistors |
-| rn_nom          | at least 60 ohm  | 139.2 ohm           | ss_hot            | transistors |
-| startup         | at most 500 us   | 392.6 us            | ss_hot            | model       |
-| energy          | at most 100 nJ   | 62.6 nJ             | tt                | model       |
-| tau_agree       | at most 15%      | 0.41%               | ss_cold           | model and transistors |
-| idd             | at most 230 uA   | 123.7 uA            | tt                | transistors |
-| trim_plus       | at least 50 ppm  | 415.7 ppm           | tt, 20 samples    | transistors |
-| trim_minus      | at least 50 ppm  | 82.0 ppm            | tt, 20 samples    | transistors |
-| trim_step       | at most 7 ppm    | 6.18 ppm            | tt, 20 samples    | transistors |
+| rn_min          | at least 400 ohm | 690.9 ohm           | ss_hot            | transistors |
+| rn_nom          | at least 60 ohm  | 221.6 ohm           | ss_hot            | transistors |
+| startup         | at most 500 us   | 286.3 us            | ss_hot            | model       |
+| energy          | at most 100 nJ   | 75.04 nJ            | tt                | model       |
+| tau_agree       | at most 15%      | 0.35%               | ss_cold           | model and transistors |
+| idd             | at most 230 uA   | 118.9 uA            | tt                | transistors |
+| trim_plus       | at least 50 ppm  | 306.7 ppm           | tt, 20 samples    | transistors |
+| trim_minus      | at least 50 ppm  | 89.03 ppm           | tt, 20 samples    | transistors |
+| trim_step       | at most 7 ppm    | 5.77 ppm            | tt, 20 samples    | transistors |
 | trim_monotonic  | 0 reversals      | 0                   | tt, 20 samples    | transistors |
 | trim_proc       | at most 1 ppm    | 0 ppm               | tt, 10 samples    | transistors |
-| loop_cycles     | at most 450      | 358.5 cycles        | ss_cold           | transistors |
+| loop_cycles     | at most 450      | 374.4 cycles        | ss_cold           | transistors |
 | loop_rails      | at most 10% VDD  | 0%                  | every corner      | transistors |
-| loop_cycles_mc  | at most 450      | 349.2 cycles        | tt, 8 samples     | transistors |
-| loop_rails_mc   | at most 10% VDD  | 0%                  | tt, 8 samples     | transistors |
+| loop_cycles_mc  | at most 450      | 350.0 cycles        | tt, 8 samples     | transistors |
+| loop_rails_mc   | at most 10% VDD  | 1.50%               | tt, 8 samples     | transistors |
 | function_tt     | 0 codes          | 0                   | tt                | transistors |
-| core_pm         | at least 45 deg  | 88.2 deg            | tt                | transistors |
+| core_pm         | at least 45 deg  | 89.8 deg            | ss_cold           | transistors |
 | squarer_pm      | at least 45 deg  | 63.1 deg            | ss_hot            | transistors |
-| core_wake       | at most 20 us    | 3.24 us             | ss_cold           | transistors |
-| squarer_wake    | at most 20 us    | 2.32 us             | ss_cold           | transistors |
+| core_wake       | at most 20 us    | 3.50 us             | ss_cold           | transistors |
+| squarer_wake    | at most 20 us    | 2.94 us             | ss_cold           | transistors |
 | logic_bench     | 0 failures       | 0 of 166 checks     | Icarus            | RTL and model |
 | logic_reset     | 0 unknown        | 0                   | Icarus            | gate netlist |
 | flow_drc        | 0 violations     | 0                   | slow and fast     | routed logic |
 | flow_setup      | at least 0 ns    | 24.37 ns            | slow              | routed logic |
 | flow_hold       | at least 0 ns    | 0.123 ns            | fast              | routed logic |
-| phase_noise     | -135 dBc/Hz (stretch) | -146.8 dBc/Hz  | tt                | estimate from .noise |
+| phase_noise     | -135 dBc/Hz (stretch) | -141.8 dBc/Hz  | tt                | estimate from .noise |
 
-The model's start-up runs from 5 nA of motional current to the last instant
-the clock is outside 20 ppm of its settled frequency with TRIM at 41:
-384.8 us at tt, 308.3 us at ss_cold, 392.6 us at ss_hot and 383.3 us at
-ff_hot. Long transistor runs outside CI (`make settle startlong`, doc/notes)
-put RDY at 245.9 us at tt against 256.8 us in the model, and show the clock
-settling more slowly after RDY than the model at tt (150 us against 116 us to
-a common reference), so the start-up margin is kept on the pending list.
+Every row of the specification is met. The model's start-up runs from 5 nA of
+motional current to the last instant the clock is outside 20 ppm of its
+settled frequency with TRIM at 41: 236.2 us at tt, 243.3 us at ss_cold,
+286.3 us at ss_hot and 244.0 us at ff_hot. The trim rows take each code's
+frequency at the settled gm, where 24.000 MHz lies at code 38 at tt.
 
-The project adds rows of its own, taken from the design review and the plan.
+The project adds rows of its own, taken from the design reviews and the plan.
 
-| Row                | Limit              | Worst figure | Where   | Status |
-|--------------------|--------------------|--------------|---------|--------|
-| sleep_current      | at most 1 uA       | 0.346 uA, analog top only | ff_hot | met |
-| det_trip           | 102 to 138 mV      | 111.8 to 127.9 mV | ff_hot, ss_hot | met |
-| macro_trip         | 102 to 138 mV      | 105.2 to 131.0 mV | ff_hot, ss_hot | met |
-| macro_trip_mc      | 102 to 138 mV      | 104.9 to 123.7 mV | tt, 8 samples | met |
-| trim_minus_corners | at least 50 ppm    | 62.0 ppm     | ff_hot  | met    |
-| trim_step_corners  | at most 7 ppm      | 6.92 ppm     | ss_cold | met    |
-| trim_proc_corners  | at most 1 ppm      | 0 ppm        | every corner | met |
-| trim_rule          | at most 2 ppm      | 0.113 ppm    | tt      | met    |
-| model_fold         | -5 to 5%           | 1.01%        | ff_hot  | met    |
-| kick_plate         | at least -0.6 V    | -0.512 V     | ss_cold | met    |
-| kick_junction      | at most 10 nA      | 0.82 nA      | ss_hot  | met    |
-| restart_code       | 0 codes            | 0            | tt      | met    |
-| restart_error      | 0 codes            | 0            | tt      | met    |
-| steady_amplitude   | at least 197 mV    | 303 mV       | ss_cold | met    |
-| squarer_swing      | at most 10% VDD    | 0% at 34 mV  | every corner | met |
-| por_trip           | 0.8 to 1.0 V       | 0.880 to 0.908 V | ff_hot, ss_hot | met |
-| por_hold           | at most 1.05 V     | 0.787 V      | ss_cold | met    |
-| por_static         | at most 1 uA       | 0.275 uA     | ff_hot  | met    |
-| bank_step          | 185 to 238.5 fF    | 194.0 to 237.9 fF | ff_hot, ss_hot | met |
-| bank_off           | at most 10 fF      | 7.19 fF      | ss_hot  | met    |
+| Row                 | Limit              | Worst figure        | Where          | Status |
+|---------------------|--------------------|---------------------|----------------|--------|
+| reg_amplitude       | 172.5 to 320 mV    | 235.0 to 273.5 mV   | ss_hot, ss_cold | met   |
+| reg_amplitude_mc    | 172.5 to 320 mV    | 247.1 to 253.7 mV   | tt, 8 samples  | met    |
+| steady_amplitude    | at least 197 mV    | 230.1 mV            | ss_hot         | met    |
+| steady_amplitude_mc | at least 197 mV    | 243.5 mV            | tt, 8 samples  | met    |
+| regulator_wake      | at most 20 us      | 3.82 us             | ss_cold        | met    |
+| alc_pm              | at least 45 deg    | 68.6 deg            | ss_cold        | met    |
+| clock_settle        | at most 40 us      | 70.38 us            | tt             | missed |
+| model_startup       | at most 250 us     | 286.3 us            | ss_hot         | missed |
+| model_energy        | at most 60 nJ      | 75.04 nJ            | tt             | missed |
+| model_fold          | -5 to 5%           | 2.17%               | ff_hot         | met    |
+| sleep_current       | at most 1 uA       | 0.450 uA, analog top only | ff_hot   | met    |
+| det_trip            | 102 to 138 mV      | 111.8 to 127.9 mV   | ff_hot, ss_hot | met    |
+| macro_trip          | 102 to 138 mV      | 108.3 to 130.9 mV   | tt, ss_hot     | met    |
+| macro_trip_mc       | 102 to 138 mV      | 108.3 to 128.4 mV   | tt, 8 samples  | met    |
+| trim_minus_corners  | at least 50 ppm    | 65.26 ppm           | ff_hot         | met    |
+| trim_step_corners   | at most 7 ppm      | 6.33 ppm            | ss_hot         | met    |
+| trim_proc_corners   | at most 1 ppm      | 0 ppm               | every corner   | met    |
+| trim_rule           | at most 2 ppm      | 0.004 ppm           | tt             | met    |
+| kick_plate          | at least -0.6 V    | -0.502 V            | ss_cold        | met    |
+| kick_junction       | at most 10 nA      | 0.603 nA            | ss_hot         | met    |
+| restart_code        | 0 codes            | 0                   | tt             | met    |
+| restart_error       | 0 codes            | 0                   | tt             | met    |
+| squarer_swing       | at most 10% VDD    | 0% at 34 mV         | every corner   | met    |
+| por_trip            | 0.8 to 1.0 V       | 0.880 to 0.908 V    | ff_hot, ss_hot | met    |
+| por_hold            | at most 1.05 V     | 0.787 V             | ss_cold        | met    |
+| por_static          | at most 1 uA       | 0.275 uA            | ff_hot         | met    |
+| bank_step           | 185 to 238.5 fF    | 194.0 to 237.9 fF   | ff_hot, ss_hot | met    |
+| bank_off            | at most 10 fF      | 7.19 fF             | ss_hot         | met    |
 
-The last two rows are those of `signoff/cisvel_bank.toml`, the bank alone on its
-extraction, from the same CI run. That configuration also passed DRC (no error
-in the kit's deck), LVS (a unique match) and its planted layout fault, which
-LVS caught. The planted faults of `signoff/cisvel.toml` were all caught: the
-detector's reference resistor drawn a tenth of its length (det_trip), the bias
-diode drawn 10 um wide so that the core runs at 40% of its current (the
-model's startup, 468.1 to 648.2 us, over 500 us at ss_hot and ff_hot), and a 7-cycle
-prescaler slot (logic_bench).
+The regulator rows judge transistors with the extracted bank, except
+regulator_wake, which is the analog top from EN with XI still. The model rows
+are the model's. The last two rows are those of `signoff/cisvel_bank.toml`,
+the bank alone on its extraction, from the earlier CI run of commit a444623,
+which ended SIGNOFF PASS. The bank has not changed since. That configuration
+also passed DRC (no error in the kit's deck), LVS (a unique match) and its
+planted layout fault, which LVS caught.
+
+Three of the project's rows are missed and stand in `signoff/pending` with
+their reasons. The clock enters 20 ppm of its final frequency 70.38 us after
+RDY at tt, against 40 us, because XI grows from the trip to the regulated
+amplitude at I_max before the current is cut. The model's start-up at ss_hot
+(286.3 us against 250 us) is long because the regulation is soft there and
+the clock stays over 20 ppm high at I_max until XI has nearly reached the
+regulated amplitude. The start-up energy at tt (75.04 nJ against 60 nJ) is
+high because the core draws I_max, about 216 uA, for some 200 us. The locked
+rows startup (500 us) and energy (100 nJ) hold, and the design was not
+changed for these three.
+
+The fault stage of the sign-off run was stopped, so the planted faults have
+their figures from earlier runs. The regulator's I_max mirror drawn as one
+1 um finger instead of four (bias_mirror_ratio) drops I_max to about a
+quarter, and rn_min then read 330.95 ohm at ss_hot, 466.35 ohm at the best
+corner, against at least 400 ohm (`signoff sim signoff/cisvel.toml rn` on a
+patched copy of commit 90ad622, schematic). In the CI run of a444623 the
+detector's reference resistor drawn a tenth of its length failed det_trip and
+a 7-cycle prescaler slot failed logic_bench.
 
 The loop rows count oscillator cycles as the time from EN to the nominal code
 over the median clock period. The macro's own trip, which the loop bench finds
 before each run, is held to the same window as det_trip. The sleep figure
 leaves out the loop logic, whose leakage as kit cells is 2.28 uA at ff_hot
-(sleep_logic, pending). The phase-noise figure is an estimate from .noise
-(the series noise of the circuit through the arm, plus XO's and the squarer's
-input noise as a floor), not a periodic noise analysis.
+(sleep_logic, pending). The phase-noise figure is an estimate from .noise at
+the lowest regulated amplitude that reg_amplitude admits (172.5 mV), not a
+periodic noise analysis.
 
-Three items stay open in `signoff/pending` with their reasons, none of them a
-row that the sign-off judges: the logic's sleep leakage, the detector's trip at
-the crossing of slow transistors with fast passives (94.4 mV), and the
-start-up margin that the long transistor runs leave. Every row of the
-specification is built and met.
+The pending list also holds the logic's sleep leakage, the detector's trip at
+the crossing of slow transistors with fast passives (94.4 mV) and the renewal
+of the datasheet to the regulated design, none of them a row that the
+sign-off judges.
 
 ## 4. Sign-off
 
@@ -206,9 +232,11 @@ rule against settled transients at codes 33 and 50 at tt, about nine minutes):
     make model-record
     make settle startlong trimmid
 
-Redraw the datasheet's curves from the run folders of a sign-off run:
+Redraw the datasheet's curves from the run folders of a sign-off run, and
+those of the long transistor starts from their run folders:
 
     make plots-signoff
+    make plots-startlong
 
 ## 6. Bench run times
 
