@@ -179,9 +179,11 @@ their figures from earlier runs. The regulator's I_max mirror drawn as one
 1 um finger instead of four (bias_mirror_ratio) drops I_max to about a
 quarter, and rn_min then read 330.95 ohm at ss_hot, 466.35 ohm at the best
 corner, against at least 400 ohm (`signoff sim signoff/cisvel.toml rn` on a
-patched copy of commit 90ad622, schematic). In the CI run of a444623 the
-detector's reference resistor drawn a tenth of its length failed det_trip and
-a 7-cycle prescaler slot failed logic_bench.
+patched copy of commit 90ad622, schematic). The detector's offset unit RU3
+drawn at half its length (det_offset_short) drops the trip to 80.5 to
+83.6 mV, outside det_trip at every corner (scratch det runs with the patch,
+schematic). In the CI run of a444623 a 7-cycle prescaler slot failed
+logic_bench.
 
 The loop rows count oscillator cycles as the time from EN to the nominal code
 over the median clock period. The macro's own trip, which the loop bench finds
@@ -191,10 +193,15 @@ leaves out the loop logic, whose leakage as kit cells is 2.28 uA at ff_hot
 the lowest regulated amplitude that reg_amplitude admits (172.5 mV), not a
 periodic noise analysis.
 
-The pending list also holds the logic's sleep leakage, the detector's trip at
-the crossing of slow transistors with fast passives (94.4 mV) and the renewal
-of the datasheet to the regulated design, none of them a row that the
-sign-off judges.
+The pending list also holds the logic's sleep leakage, the shared trip deck's
+step start (trip_deck: macro_trip reads XI's amplitude in the first cycles,
+106.6 to 113.7 mV, rather than the detector's threshold) and the renewal of
+the datasheet's curves to the regulated design, none of them a row that the
+sign-off judges. The detector's trip at the crossing of slow transistors with
+fast passives (94.4 mV) is mended: its offset is now a thirteenth of a
+junction voltage from a string of like rhigh units, and the det bench trips at
+116.9 to 127.7 mV at eight crossings (crossing run of the det bench,
+schematic).
 
 ## 4. Sign-off
 

@@ -1,4 +1,4 @@
-# 27. Start-up model with the amplitude regulator
+# 29. Start-up model with the amplitude regulator
 
 The start-up model now takes the amplitude regulator (cisvel_alc) into its
 block runs. The core run drives the core, its bias and the regulator with the
