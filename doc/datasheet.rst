@@ -70,7 +70,7 @@ The table below lists the blocks.
    * - cisvel_det
      - XI coupled by a 151 fF MIM onto the detector's own bias, source-follower peak detector against a replica, PMOS-pair comparator
    * - cisvel_sq
-     - MIM-coupled inverter self-biased through rhigh, then two inverters
+     - MIM-coupled inverter self-biased through rhigh, then an inverter and a Schmitt trigger to CLK
    * - cisvel_por
      - power-on reset gated with EN into the loop's reset
    * - loop logic

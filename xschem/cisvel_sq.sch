@@ -71,17 +71,40 @@ C {lab_pin.sym} 1920 -690 0 0 {name=l42 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1880 -660 0 0 {name=l43 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1920 -630 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -660 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -780 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -810 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 -780 0 0 {name=l47 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2420 -750 0 0 {name=l48 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 2420 -780 0 0 {name=l49 sig_type=std_logic lab=VDD}
-T {drives two gate loads (10 fF) in under 0.5 ns} 2460 -800 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -660 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=MP3A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -930 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -900 0 0 {name=l47 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2420 -870 0 0 {name=l48 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 2420 -900 0 0 {name=l49 sig_type=std_logic lab=VDD}
+T {Schmitt stage: a B excursion that stops short of a threshold leaves CLK still, one that crosses it regenerates to the rail, so CLK has no runt while IN settles} 2460 -1000 0 0 0.25 0.25 {}
+T {stacks of two 2u PMOS and two 1u NMOS drive like the 1u/0.5u inverter they replace: two gate loads (10 fF) in under 0.5 ns} 2460 -920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -780 0 0 {name=MP3B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -810 0 0 {name=l80 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 2380 -780 0 0 {name=l81 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2420 -750 0 0 {name=l82 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 2420 -780 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -660 0 0 {name=MN3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -690 0 0 {name=l50 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2380 -660 0 0 {name=l51 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2420 -630 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -630 0 0 {name=l52 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 2420 -660 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -540 0 0 {name=MN3A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -570 0 0 {name=l84 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 2380 -540 0 0 {name=l85 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2420 -510 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -540 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -780 0 0 {name=MPF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -810 0 0 {name=l88 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 2680 -780 0 0 {name=l89 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 2720 -750 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 -780 0 0 {name=l91 sig_type=std_logic lab=VDD}
+T {a quarter of the stack's beta: B must fall to about 0.5 V before CLK rises} 2760 -800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -660 0 0 {name=MNF l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -690 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2680 -660 0 0 {name=l93 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 2720 -630 0 0 {name=l94 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 2720 -660 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {a quarter of the stack's beta: B must rise to about 0.7 V before CLK falls} 2760 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 200 -250 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 200 -280 0 0 {name=l54 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 200 -220 0 0 {name=l55 sig_type=std_logic lab=VSS}
