@@ -1037,7 +1037,57 @@ PC and the core current. The final frequency is that of the last window,
 taken only if PC's window mean moved by no more than 1 mV a window over the
 last 50 us, and start-up is the end of the last window that is unclocked or
 more than 20 ppm from it. The bench fails unless the clock then stays inside
-the band for 50 us.
+the band for 50 us. Runs L were made on commit cc9e2f5, whose detector has
+its junction reference and whose squarer's output stage was still a plain
+inverter; the Schmitt stage that replaced it does not set the clock's
+frequency or the envelope. The table below sets them beside the model bench
+of run D at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 16 16 14 14
+
+   * - Corner
+     - RDY, model
+     - RDY, transistors
+     - Start-up, model
+     - Start-up, transistors
+     - Difference
+     - After RDY, transistors
+   * - tt
+     - 166.1 us
+     - 160.7 us
+     - 235.9 us
+     - 229.9 us
+     - +2.6%
+     - 69.2 us
+   * - ss_hot
+     - 208.4 us
+     - 204.2 us
+     - 294.0 us
+     - 289.9 us
+     - +1.4%
+     - 85.7 us
+
+On transistors the clock stands 60 to 76 ppm above its final frequency at tt
+while XI grows at I_max after RDY, peaks at 131 ppm while the regulator cuts
+the current, and enters the band 69.2 us after RDY. At ss_hot it stands
+about 50 ppm high, peaks at 82 ppm, and enters the band 85.7 us after RDY,
+because the regulation is softer and PC takes longer to settle. At the end
+of the runs XI is 255.4 mV at tt and 235.5 mV at ss_hot, PC 0.640 V and
+0.491 V, and the core current 41.09 uA and 39.09 uA. The figures below set
+each run beside the model.
+
+.. figure:: plots/cisvel_start_compare_tt.png
+   :alt: XI amplitude, bank code and clock error against time from EN at tt, model and transistors
+
+   Start-up from 5 nA at tt: model of run D and transistors of run L. The
+   transistors' bank code is resolved to steps of 4.
+
+.. figure:: plots/cisvel_start_compare_ss_hot.png
+   :alt: XI amplitude, bank code and clock error against time from EN at ss_hot, model and transistors
+
+   Start-up from 5 nA at ss_hot: model of run D and transistors of run L.
 
 5.4 Start from a preset arm
 ---------------------------
@@ -1078,7 +1128,19 @@ the detection threshold at the nominal code. It reaches the nominal code in
 --------------------------------------
 
 The regulator's action over a whole start is seen in runs L, whose windows
-hold XI's amplitude and the core current (section 5.3).
+hold XI's amplitude and the core current (section 5.3). The figure below
+gives both against time from EN at tt and ss_hot beside the model of run D.
+The core runs at I_max, 216 uA at tt and 186 uA at ss_hot, from EN until XI
+is within 15 to 20% of A_reg, some 200 us at tt and 250 us at ss_hot, and
+then falls to within 10 uA of its final 40 uA in 35 us at tt and 50 us at
+ss_hot. The transistors' first windows show XI's DC step and the core's wake
+at EN, not the crystal's amplitude.
+
+.. figure:: plots/cisvel_regulation.png
+   :alt: XI amplitude and core current against time from EN, tt and ss_hot, model and transistors
+
+   Regulated amplitude and core current over the start, runs L
+   (transistors) and run D (model).
 
 6. Trim
 =======

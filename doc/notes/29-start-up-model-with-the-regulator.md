@@ -92,14 +92,30 @@ while XI grows at I_max, rises to 134 ppm while the regulator cuts the
 current, and enters the band 18 us later. At ss_hot the regulation is softer
 and PC takes about 60 us to settle.
 
+The runs were repeated on commit cc9e2f5, whose detector takes its offset
+from a junction reference (note on the detector's offset reference), with the
+same bench and settings; they took 159 minutes at tt and 145 minutes at
+ss_hot, with up to ten runs sharing the eight cores.
+
+| Corner | RDY      | Start-up | After RDY | Inside the band at the end | XI, half the peak-to-peak | PC      | Core current |
+|--------|----------|----------|-----------|-------|----------|----------|----------|
+| tt     | 160.7 us | 229.9 us | 69.2 us   | 215 us | 255.4 mV | 0.6399 V | 41.09 uA |
+| ss_hot | 204.2 us | 289.9 us | 85.7 us   | 155 us | 235.5 mV | 0.4909 V | 39.09 uA |
+
 ## 5. Model beside the transistors
 
-The table below sets the model bench's figures beside the long runs.
+The table below sets the model bench's figures beside the long runs: the
+first two lines for the regulator as first built, the last two for commit
+cc9e2f5 against the model bench of the CI run of 35c76df (whose squarer has
+a Schmitt output stage, which sets neither the envelope nor the clock's
+frequency).
 
 | Corner | RDY, model | RDY, transistors | Start-up, model | Start-up, transistors | Difference |
 |--------|------------|------------------|-----------------|-----------------------|------------|
 | tt     | 164.8 us   | 161.7 us         | 235.7 us        | 229.9 us              | +2.5%      |
 | ss_hot | 214.7 us   | 207.8 us         | 286.3 us        | 284.9 us              | +0.5%      |
+| tt, cc9e2f5     | 166.1 us | 160.7 us | 235.9 us | 229.9 us | +2.6% |
+| ss_hot, cc9e2f5 | 208.4 us | 204.2 us | 294.0 us | 289.9 us | +1.4% |
 
 With the phase term the model's clock at tt stands 55 to 86 ppm high after
 RDY and peaks at 181 ppm while the current falls, against 68 to 88 and 134 ppm
@@ -114,8 +130,11 @@ project's row model_startup (at most 250 us) is missed at ss_hot, where the
 transistors agree (284.9 us), and model_energy (at most 60 nJ at tt) is
 missed because the core draws I_max, about 216 uA, from EN until XI nears
 A_reg at about 200 us. Both stay on the pending list. The design was not
-changed.
+changed. In the CI run of 35c76df the model bench gives 235.9 us at tt,
+241.0 us at ss_cold, 294.0 us at ss_hot and 244.1 us at ff_hot, and 75.55 nJ
+at tt; the long run of cc9e2f5 at ss_hot agrees at 289.9 us.
 
 The model bench took 409 to 468 s a corner with two benches at once on the
-shared machine, over the 4 to 5 minutes it took before the regulator. The
+shared machine (653 to 699 s in the CI run of 35c76df, with ten runs on the
+eight cores), over the 4 to 5 minutes it took before the regulator. The
 coarse pass, the regulated runs and the longer band levels add about 150 s.
