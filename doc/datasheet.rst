@@ -273,8 +273,12 @@ The benches run at the four corners below. The passives follow the process.
 4. Electrical characteristics
 =============================
 
-The figures come from the runs in the table below. Unless a row says
-otherwise, every figure is from run S, the sign-off run of db6d28e. Every
+The figures come from the runs in the table below. The row tables of this
+section and the model's table in section 5.1 are from run D, the CI run of
+35c76df, whose circuits are those of this design, with the trim rows from
+run T; so are the curves of the model, of the trim and of the start. Figures
+elsewhere name their run, most of them run S, the sign-off run of db6d28e,
+whose detector and squarer came before the changes of section 12. Every
 bench that holds the analog top simulates the drawn bank from its
 capacitance-only extraction and the other cells (bias, regulator, core,
 detector, squarer and power-on reset) from their schematics. The sign-off
@@ -290,10 +294,14 @@ were made outside CI.
 
    * - Run
      - Command
+   * - D
+     - the CI run of 35c76df: ``bash .ci/run`` on a clean clone of commit 35c76df with an empty HOME (spec and fault stages of ``signoff run`` on signoff/cisvel.toml), with two long runs L sharing the cores for its first hour. Its trim and trimproc benches stopped at tt sample 6 on the operating point's log; the trim decks now start that search with CLK low
+   * - T
+     - ``signoff sim signoff/cisvel.toml trim trimproc`` on the final commit, at every corner and the rows' samples
    * - S
      - the sign-off run of db6d28e: ``bash .ci/run`` on a clean clone of commit db6d28e, whose spec stage ran ``signoff run`` on signoff/cisvel.toml (every row at its corners and samples). Its fault stage was stopped before it ended and gives no figures.
    * - L
-     - the long runs of db6d28e: ``signoff sim long/cisvel_long.toml startlong --corner CORNER --samples 0 --out build/long/startlong_CORNER`` at tt and ss_hot (``make startlong``), the whole macro on transistors from 5 nA of motional current (section 5.3)
+     - the long runs of cc9e2f5: ``signoff sim long/cisvel_long.toml startlong --corner CORNER --samples 0 --out build/long/startlong_CORNER`` at tt and ss_hot (``make startlong``), the whole macro on transistors from 5 nA of motional current (section 5.3)
    * - F
      - ``bash .ci/run`` on a clean clone of commit a444623, before the amplitude regulator: ``signoff run`` on signoff/cisvel.toml and on signoff/cisvel_bank.toml (DRC, LVS, extraction, the bank rows and the layout fault). The bank and the loop logic have not changed since; the detector has (section 12).
    * - B
@@ -925,7 +933,7 @@ which a bank step falls.
 .. figure:: plots/cisvel_model_start.png
    :alt: XI amplitude on a log scale, bank code and clock error against time from EN, model, four corners
 
-   Start-up envelope, bank code and clock error, run S, model.
+   Start-up envelope, bank code and clock error, run D, model.
 
 The envelope grows exponentially at code 0 until DET, and RDY follows DET
 by 14.1 us at tt and 24.6 us at ss_hot. After RDY the core still runs near
@@ -939,7 +947,7 @@ RDY at tt and 71.6 us at ss_hot, as the figure below shows.
    :alt: clock frequency error from the final frequency against time from RDY, model, tt and ss_hot
 
    Clock frequency after RDY against the final frequency, with the 20 ppm
-   band, run S, model.
+   band, run D, model.
 
 5.2 Agreement with transistors
 ------------------------------
@@ -1105,7 +1113,7 @@ from that run.
 .. figure:: plots/cisvel_start_tt.png
    :alt: CLK high and low levels per cycle and RDY against time, start bench at tt
 
-   Start-up from a preset arm at tt, run S, transistors with the extracted
+   Start-up from a preset arm at tt, run D, transistors with the extracted
    bank.
 
 The clock frequency of each 2 us window is taken from its edges and set
@@ -1158,7 +1166,7 @@ each code's frequency as the error from 24.000 MHz at every corner, with the
 .. figure:: plots/cisvel_frequency.png
    :alt: frequency error from 24.000 MHz against bank code at four corners
 
-   Frequency at the settled gm against bank code, run S, extracted bank.
+   Frequency at the settled gm against bank code, run D, extracted bank.
 
 The table below gives the figures of the same runs. The range and step are
 taken around the code nearest 24.000 MHz.
@@ -1284,7 +1292,7 @@ specification's limits at code 0 and at the nominal code.
 .. figure:: plots/cisvel_rn.png
    :alt: negative resistance against bank code at four corners
 
-   Negative resistance against bank code, run S, extracted bank.
+   Negative resistance against bank code, run D, extracted bank.
 
 The table below gives the figures at code 0, at the nominal code 41 and at
 code 63.
@@ -1370,7 +1378,7 @@ regulator's curve.
 .. figure:: plots/cisvel_model_supply.png
    :alt: supply current against time from EN, model, four corners
 
-   Supply current during start-up, run S, model without the loop logic.
+   Supply current during start-up, run D, model without the loop logic.
 
 With EN low the analog top draws at most 0.450 uA, at ff_hot (row
 sleep_current, run S). That figure leaves out the loop logic.

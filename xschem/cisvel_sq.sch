@@ -60,12 +60,12 @@ C {lab_pin.sym} 1480 -540 0 0 {name=l35 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1520 -510 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -540 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {EN low: A, IN (through RF) and CLK low} 1560 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -780 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -780 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -810 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1880 -780 0 0 {name=l39 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1920 -750 0 0 {name=l40 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1920 -780 0 0 {name=l41 sig_type=std_logic lab=VDD}
-T {same L as stage 1, PMOS twice its share: the trip sits above A bias, so B rests near VDD, clear of the Schmitt window, and CLK rests low} 1960 -800 0 0 0.25 0.25 {}
+T {half of stage 1 at the same L, so its trip tracks A bias (duty)} 1960 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -660 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -690 0 0 {name=l42 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1880 -660 0 0 {name=l43 sig_type=std_logic lab=A}

@@ -122,6 +122,12 @@ settled frequency with TRIM at 41: 236.2 us at tt, 243.3 us at ss_cold,
 286.3 us at ss_hot and 244.0 us at ff_hot. The trim rows take each code's
 frequency at the settled gm, where 24.000 MHz lies at code 38 at tt.
 
+Outside CI, `make startlong` starts the whole macro on transistors from 5 nA
+at tt and ss_hot and runs on until the clock has stayed inside 20 ppm for
+50 us with PC settled. On commit cc9e2f5 it gave start-up at 229.9 us at tt
+and 289.9 us at ss_hot, 2.6% and 1.4% under the model bench of the CI run of
+35c76df (235.9 and 294.0 us); the runs took 159 and 145 minutes.
+
 The project adds rows of its own, taken from the design reviews and the plan.
 
 | Row                 | Limit              | Worst figure        | Where          | Status |
@@ -203,6 +209,13 @@ junction voltage from a string of like rhigh units, and the det bench trips at
 116.9 to 127.7 mV at eight crossings (crossing run of the det bench,
 schematic).
 
+The squarer's output stage is a Schmitt trigger. With a plain inverter there,
+two of the loop bench's eight samples gave a clock runt (32.87% and 19.79% of
+VDD, against 10%) while the core woke under a ringing crystal and stepped
+XO's mean past the squarer's slow self-bias. The Schmitt stage can rest in
+either state, so the trim decks start their operating point with CLK low
+(note on the clock runt while the core wakes).
+
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine. Its
@@ -247,32 +260,40 @@ those of the long transistor starts from their run folders:
 
 ## 6. Bench run times
 
-The table below gives the wall time of one run of each bench in the same CI
-run, taken from the times of each run folder's command and log files.
+The table below gives the wall time of one run of each bench in the CI run
+of eca3239 (`bash .ci/run` on a clean clone, nothing else running), taken
+from the times of each run folder's files. That commit's squarer differed
+from this design's by one device width, which does not change these times.
 
 | Bench    | Runs                         | Wall time of one run |
 |----------|------------------------------|----------------------|
-| start    | tt                           | 698 s                |
-| trimrule | tt, two ngspice at once      | 587 s                |
-| current  | tt                           | 384 s                |
-| loop     | 4 corners and 8 samples      | 233 to 327 s         |
-| kick     | tt, ss_cold, ss_hot          | 313 to 319 s         |
-| model    | 4 corners                    | 239 to 248 s         |
-| steady   | 4 corners                    | 212 to 218 s         |
-| flow     | once, slow and fast corners  | 212 s                |
-| restart  | tt                           | 180 s                |
-| agree    | 4 corners                    | 164 to 176 s         |
-| trimproc | 4 corners and 10 samples     | 66 to 98 s           |
-| det      | 4 corners                    | 81 to 96 s           |
-| trim     | 4 corners and 20 samples     | 49 to 68 s           |
-| sq       | 4 corners                    | 57 to 62 s           |
-| wake     | 4 corners                    | 32 to 41 s           |
-| por      | 4 corners                    | 22 to 26 s           |
-| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 2 to 4 s |
+| start    | tt, 100 us past RDY          | 2554 s               |
+| trimrule | tt, two ngspice at once      | 1426 s               |
+| current  | tt                           | 443 s                |
+| model    | 4 corners                    | 342 to 481 s         |
+| steady   | 4 corners and 8 samples      | 337 to 401 s         |
+| kick     | tt, ss_cold, ss_hot          | 365 to 372 s         |
+| loop     | 4 corners and 8 samples      | 329 to 358 s         |
+| alcloop  | 4 corners                    | 183 to 285 s         |
+| restart  | tt                           | 235 s                |
+| agree    | 4 corners                    | 215 to 244 s         |
+| flow     | once, slow and fast corners  | 167 s                |
+| trimproc | 4 corners and 10 samples     | 40 to 79 s           |
+| sq       | 4 corners                    | 61 to 74 s           |
+| trim     | 4 corners and 20 samples     | 39 to 71 s           |
+| det      | 4 corners                    | 69 to 71 s           |
+| wake     | 4 corners                    | 36 to 44 s           |
+| por      | 4 corners                    | 18 to 24 s           |
+| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 1 to 7 s |
 
 Eight runs shared the eight cores. The spec stage of `signoff/cisvel.toml`
-took 1,655 s and its fault stage 442 s (each planted fault reruns its row at
-every corner, after a clean rerun), `signoff/cisvel_bank.toml` took about
-20 s, and the whole of `.ci/run` 35.3 minutes, over the 30-minute aim.  The
-run used 222 CPU-minutes in all, so eight cores cannot bring it under 30
-minutes without shorter benches.
+took 3,448 s and its fault stage 136 s, and the whole of `.ci/run` 60.0
+minutes, twice the 30-minute aim. The sign-off queues the benches in the
+order of the locked limits' figures, so the start bench, the longest run,
+begins only after about 60 shorter runs, some 15 minutes in, and ends the
+spec stage. The same benches ran faster in the sign-off run of db6d28e
+(start 1477 s, trimrule 940 s, model 295 to 315 s), whose spec stage took
+2,059 s. Every time-out is doubled
+(`patience = 2`), since with eight benches on the eight cores the model bench
+ran past its earlier eight minutes. No check was shortened to bring the time
+down, so the 30-minute aim is not met.

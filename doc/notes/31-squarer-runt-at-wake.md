@@ -55,26 +55,20 @@ cycle it gives reaches both rails.
 The CI run of 35c76df, with the Schmitt stage, failed the trim rows and
 trim_proc at tt sample 6: the trim bench's operating point, which starts
 from gmin stepping, logged "Dynamic gmin stepping failed", and the bench
-fails on such a line. With the plain output inverter the same deck's
-operating point (scratch copy, op only) put B at 0.70 V, right at the Schmitt
-stage's rising threshold: at rest the stage had two stable states and one
-unstable one between them, and the continuation followed the unstable one
-into a fold. The second inverter's PMOS is now twice as wide (4 um at 1 um),
-so its trip sits above A's bias, B rests near VDD (1.10 V in the same deck,
-and gmin stepping completed), clear of the Schmitt window, and CLK rests low,
-as it is with EN low. The rest state is now unique, and noise on a quiet XO
-cannot chatter the clock.
+fails on such a line. In a scratch copy of that deck (op only) B rests at
+0.70 V, right at the Schmitt stage's rising threshold: at rest the stage has
+two stable states and one unstable one between them, and the continuation
+followed the unstable one into a fold.
 
-| Run | Figure |
-|-----|--------|
-| scratch op of the trim deck, tt sample 6 | gmin stepping completed, B 1.097 V, CLK 0 V |
-| scratch loop deck, tt sample 7, to 3 us | rail gap 0% over 60 cycles |
-| `signoff sim signoff/cisvel.toml sq trim trimproc` | squarer_swing 0% at every corner; duty 39.1 to 42.9% at 34 mV and 44.5 to 45.2% at 300 mV on XO; trim_plus, trim_minus, trim_step, trim_monotonic and trim_proc met over 20 and 10 samples, the corners rows met |
+| Attempt | Change | Result |
+|---------|--------|--------|
+| 1 | second inverter's PMOS 4 um instead of 2 um, so B rests near VDD, clear of the window | scratch op at tt sample 6 completed (B 1.097 V); `signoff sim` of sq, trim and trimproc met; but the CI run of eca3239 gave a runt at tt in the loop bench (28.17% of VDD, 1.33 us after EN) and "Timestep too small" in the model bench's squarer run at ss_cold and ss_hot. Reverted. |
+| 2 | squarer as in 35c76df; the trim decks (trimproc_ac.spice) start the operating point's search with CLK low by a nodeset, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; see the run below |
 
-The duty cycle moves from about 48% to 39 to 45%, because B now crosses the
-Schmitt window off A's mid-point. No row of the specification bounds the
-duty cycle; the loop logic's flip-flops take rising edges, and at 39% the
-shorter phase of a 24 MHz cycle is still 16 ns.
+The nodeset changes no device; it only picks which of the two rest states
+the trim decks' search starts from, and the squarer's state does not enter
+their AC solution at XI and XO. Other benches did not stop on it in the CI
+run of 35c76df.
 
 Every figure in this note is from the schematic cells with the extracted
 bank.
