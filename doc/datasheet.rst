@@ -323,124 +323,124 @@ specification is met.
      - Source
    * - rn_min
      - at least 400 ohm
-     - 850.7 ohm
-     - 690.9 ohm
+     - 850.5 ohm
+     - 690.7 ohm
      - ss_hot
-     - S, extracted bank
+     - D, extracted bank
    * - rn_nom
      - at least 60 ohm
      - 319.0 ohm
      - 221.6 ohm
      - ss_hot
-     - S, extracted bank
+     - D, extracted bank
    * - startup
      - at most 500 us
-     - 236.2 us
-     - 286.3 us
+     - 235.9 us
+     - 294.0 us
      - ss_hot
-     - S, model
+     - D, model
    * - energy
      - at most 100 nJ
-     - 75.04 nJ
-     - 75.04 nJ
+     - 75.55 nJ
+     - 75.55 nJ
      - tt
-     - S, model
+     - D, model
    * - tau_agree
      - at most 15%
+     - 0.32%
      - 0.34%
-     - 0.35%
      - ss_cold
-     - S, model against transistors, extracted bank
+     - D, model against transistors, extracted bank
    * - idd
      - at most 230 uA
-     - 118.9 uA
-     - 118.9 uA
+     - 118.5 uA
+     - 118.5 uA
      - tt
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
    * - trim_plus
      - at least 50 ppm
      - 306.8 ppm
      - 306.7 ppm
-     - tt, sample 18 of 20
-     - S, extracted bank
+     - tt, sample 11 of 20
+     - T, extracted bank
    * - trim_minus
      - at least 50 ppm
      - 89.05 ppm
      - 89.03 ppm
-     - tt, sample 18 of 20
-     - S, extracted bank
+     - tt, sample 13 of 20
+     - T, extracted bank
    * - trim_step
      - at most 7 ppm
      - 5.76 ppm
      - 5.77 ppm
      - tt, sample 3 of 20
-     - S, extracted bank
+     - T, extracted bank
    * - trim_monotonic
      - 0 reversals
      - 0
      - 0
      - tt, 20 samples
-     - S, extracted bank
+     - T, extracted bank
    * - trim_proc
      - at most 1 ppm
      - 0 ppm
      - 0 ppm
      - tt, 10 samples
-     - S, extracted bank
+     - T, extracted bank
    * - loop_cycles
      - at most 450
-     - 351.0 cycles
-     - 374.4 cycles
+     - 349.0 cycles
+     - 368.4 cycles
      - ss_cold
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
    * - loop_rails
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
    * - loop_cycles_mc
      - at most 450
-     - 351.0 cycles
+     - 349.0 cycles
      - 350.0 cycles
      - tt, sample 1 of 8
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
    * - loop_rails_mc
      - at most 10% of VDD
      - 0%
-     - 1.50%
-     - tt, sample 1 of 8
-     - S, transistors, extracted bank
+     - 0%
+     - tt, 8 samples
+     - D, transistors, extracted bank
    * - function_tt
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
    * - core_pm
      - at least 45 deg
      - 89.8 deg
      - 89.8 deg
-     - ss_cold
-     - S, extracted bank
+     - ss_hot
+     - D, extracted bank
    * - squarer_pm
      - at least 45 deg
-     - 68.2 deg
-     - 63.1 deg
+     - 68.6 deg
+     - 63.7 deg
      - ss_hot
-     - S, extracted bank
+     - D, extracted bank
    * - core_wake
      - at most 20 us
      - 2.29 us
-     - 3.50 us
+     - 3.51 us
      - ss_cold
-     - S, extracted bank
+     - D, extracted bank
    * - squarer_wake
      - at most 20 us
      - 1.70 us
      - 2.94 us
      - ss_cold
-     - S, extracted bank
+     - D, extracted bank
    * - logic_bench
      - 0 failed checks
      - 0 of 166
@@ -494,185 +494,185 @@ from the bank's own configuration (signoff/cisvel_bank.toml) in run F.
      - Status
    * - reg_amplitude
      - 172.5 to 320 mV
-     - 251.0 mV
-     - 235.0 and 273.5 mV
+     - 251.2 mV
+     - 235.1 and 273.2 mV
      - ss_hot, ss_cold
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - reg_amplitude_mc
      - 172.5 to 320 mV
-     - 251.0 mV
-     - 247.1 and 253.7 mV
+     - 251.2 mV
+     - 247.2 and 253.7 mV
      - tt, samples 6 and 8 of 8
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - steady_amplitude
      - at least 197 mV
-     - 248.8 mV
-     - 230.1 mV
+     - 248.4 mV
+     - 230.3 mV
      - ss_hot
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - steady_amplitude_mc
      - at least 197 mV
-     - 248.8 mV
-     - 243.5 mV
+     - 248.4 mV
+     - 243.2 mV
      - tt, sample 6 of 8
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - regulator_wake
      - at most 20 us
      - 2.50 us
      - 3.82 us
      - ss_cold
-     - S, analog top, extracted bank
+     - D, analog top, extracted bank
      - met
    * - alc_pm
      - at least 45 deg
      - 72.1 deg
      - 68.6 deg
      - ss_cold
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - clock_settle
      - at most 40 us
-     - 70.38 us
-     - 70.38 us
+     - 66.72 us
+     - 66.72 us
      - tt
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - missed
    * - model_startup
      - at most 250 us
-     - 236.2 us
-     - 286.3 us
+     - 235.9 us
+     - 294.0 us
      - ss_hot
-     - S, model
+     - D, model
      - missed
    * - model_energy
      - at most 60 nJ
-     - 75.04 nJ
-     - 75.04 nJ
+     - 75.55 nJ
+     - 75.55 nJ
      - tt
-     - S, model
+     - D, model
      - missed
    * - model_fold
      - -5 to +5%
-     - +0.47%
-     - +2.17%
+     - +0.49%
+     - +2.24%
      - ff_hot
      - S, model against transistors, extracted bank
      - met
    * - det_trip
      - 102 to 138 mV
-     - 116.4 mV
-     - 111.8 and 127.9 mV
-     - ff_hot, ss_hot
-     - S, schematic
+     - 123.0 mV
+     - 116.1 and 124.3 mV
+     - ss_hot, ss_cold
+     - D, schematic
      - met
    * - macro_trip
      - 102 to 138 mV
-     - 108.3 mV
-     - 108.3 and 130.9 mV
-     - tt, ss_hot
-     - S, transistors, extracted bank
+     - 111.8 mV
+     - 106.6 and 113.7 mV
+     - ss_hot, ff_hot
+     - D, transistors, extracted bank
      - met
    * - macro_trip_mc
      - 102 to 138 mV
-     - 108.3 mV
-     - 108.3 and 128.4 mV
-     - tt, samples 6 and 2 of 8
-     - S, transistors, extracted bank
+     - 111.8 mV
+     - 109.3 and 133.0 mV
+     - tt, samples 4 and 5 of 8
+     - D, transistors, extracted bank
      - met
    * - squarer_swing
      - at most 10% of VDD
      - 0%
      - 0%
      - every corner
-     - S, schematic
+     - D, schematic
      - met
    * - trim_minus_corners
      - at least 50 ppm
-     - 89.05 ppm
+     - 89.04 ppm
      - 65.26 ppm
      - ff_hot
-     - S, extracted bank
+     - T, extracted bank
      - met
    * - trim_step_corners
      - at most 7 ppm
      - 5.76 ppm
      - 6.33 ppm
      - ss_hot
-     - S, extracted bank
+     - T, extracted bank
      - met
    * - trim_proc_corners
      - at most 1 ppm
      - 0 ppm
-     - 0 ppm
-     - every corner
-     - S, extracted bank
+     - 0.268 ppm
+     - ff_hot
+     - T, extracted bank
      - met
    * - trim_rule
      - at most 2 ppm
-     - 0.004 ppm
-     - 0.004 ppm
+     - 0.0130 ppm
+     - 0.0130 ppm
      - tt
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - kick_plate
      - at least -0.6 V
      - -0.417 V
      - -0.502 V
      - ss_cold
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - kick_junction
      - at most 10 nA
-     - 0.003 nA
+     - 0.00330 nA
      - 0.603 nA
      - ss_hot
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - restart_code
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - restart_error
      - 0 codes
      - 0 codes
      - 0 codes
      - tt
-     - S, transistors, extracted bank
+     - D, transistors, extracted bank
      - met
    * - sleep_current
      - at most 1 uA
      - 0.159 uA
-     - 0.450 uA
+     - 0.453 uA
      - ff_hot
-     - S, analog top, extracted bank
+     - D, analog top, extracted bank
      - met
    * - por_trip
      - 0.8 to 1.0 V
      - 0.897 V
      - 0.880 and 0.908 V
      - ff_hot, ss_hot
-     - S, schematic
+     - D, schematic
      - met
    * - por_hold
      - at most 1.05 V
      - 0.763 V
      - 0.787 V
      - ss_cold
-     - S, schematic
+     - D, schematic
      - met
    * - por_static
      - at most 1 uA
      - 0.154 uA
      - 0.275 uA
      - ff_hot
-     - S, schematic
+     - D, schematic
      - met
    * - bank_step
      - 185 to 238.5 fF
@@ -880,7 +880,7 @@ add under 0.6 nJ.
 Start-up is the time from EN to the last 0.1 us sample outside 20 ppm of the
 final frequency, with the bank at TRIM and the envelope settled. The energy
 is VDD times the charge drawn from EN to that instant. The table below gives
-the model's figures at each corner with TRIM at 41 (run S, model).
+the model's figures at each corner with TRIM at 41 (run D, model).
 
 .. list-table::
    :header-rows: 1
@@ -894,37 +894,39 @@ the model's figures at each corner with TRIM at 41 (run S, model).
      - energy
      - Settled XI amplitude
    * - tt
-     - 108.3 mV
-     - 150.7 us
-     - 164.7 us
-     - 236.2 us
-     - 75.04 nJ
-     - 256.3 mV
+     - 111.8 mV
+     - 151.2 us
+     - 166.1 us
+     - 235.9 us
+     - 75.55 nJ
+     - 256.5 mV
    * - ss_cold
-     - 109.4 mV
-     - 146.3 us
-     - 163.9 us
-     - 243.3 us
-     - 59.42 nJ
-     - 266.2 mV
+     - 108.2 mV
+     - 146.2 us
+     - 163.6 us
+     - 241.0 us
+     - 59.57 nJ
+     - 266.0 mV
    * - ss_hot
-     - 130.9 mV
-     - 190.1 us
-     - 214.7 us
-     - 286.3 us
-     - 68.73 nJ
+     - 106.6 mV
+     - 185.8 us
+     - 208.4 us
+     - 294.0 us
+     - 71.11 nJ
      - 236.3 mV
    * - ff_hot
-     - 113.0 mV
-     - 160.5 us
+     - 113.7 mV
+     - 160.6 us
      - 174.1 us
-     - 244.0 us
-     - 97.71 nJ
+     - 244.1 us
+     - 104.41 nJ
      - 250.6 mV
 
 The energy is specified at tt only. At ff_hot the squarer's idle current is
-the largest (129 uA with no signal on XO in the model bench), which makes
-that corner's energy 97.71 nJ. The figure below shows the XI amplitude on a
+the largest (112 uA with no signal on XO in the model bench of run D), and
+that corner's energy is 104.41 nJ (97.71 nJ in run S, before the squarer's
+Schmitt stage and the detector's junction reference; the cause of the rise
+was not traced). The figure below shows the XI amplitude on a
 log scale, the bank code and the clock's error from its final frequency
 against time at every corner. The error is clipped at 200 ppm, and the
 single samples that reach the lower edge during the ramp hold the period in
@@ -936,12 +938,12 @@ which a bank step falls.
    Start-up envelope, bank code and clock error, run D, model.
 
 The envelope grows exponentially at code 0 until DET, and RDY follows DET
-by 14.1 us at tt and 24.6 us at ss_hot. After RDY the core still runs near
-I_max while XI grows towards A_reg, and the clock stands 66 to 87 ppm above
-its final frequency at tt and 48 to 70 ppm at ss_hot. It peaks while the
-regulator cuts the current, at 182 ppm 49.8 us after RDY at tt and 93 ppm
-40.8 us after RDY at ss_hot, and comes within 20 ppm for good 71.5 us after
-RDY at tt and 71.6 us at ss_hot, as the figure below shows.
+by 14.8 us at tt and 22.6 us at ss_hot. After RDY the core still runs near
+I_max while XI grows towards A_reg, and the clock stands 64 to 89 ppm above
+its final frequency at tt and 46 to 65 ppm at ss_hot. It peaks while the
+regulator cuts the current, at 182 ppm 47.9 us after RDY at tt and 98 ppm
+55.1 us after RDY at ss_hot, and comes within 20 ppm for good 69.8 us after
+RDY at tt and 85.6 us at ss_hot (run D, model), as the figure below shows.
 
 .. figure:: plots/cisvel_model_settle.png
    :alt: clock frequency error from the final frequency against time from RDY, model, tt and ss_hot

@@ -63,7 +63,7 @@ followed the unstable one into a fold.
 | Attempt | Change | Result |
 |---------|--------|--------|
 | 1 | second inverter's PMOS 4 um instead of 2 um, so B rests near VDD, clear of the window | scratch op at tt sample 6 completed (B 1.097 V); `signoff sim` of sq, trim and trimproc met; but the CI run of eca3239 gave a runt at tt in the loop bench (28.17% of VDD, 1.33 us after EN) and "Timestep too small" in the model bench's squarer run at ss_cold and ss_hot. Reverted. |
-| 2 | squarer as in 35c76df; the trim decks (trimproc_ac.spice) start the operating point's search with CLK low by a nodeset, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; see the run below |
+| 2 | squarer as in 35c76df; the trim decks (trimproc_ac.spice) start the operating point's search with CLK low by a nodeset, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; `signoff sim signoff/cisvel.toml trim trimproc` at every corner and sample: trim_plus 306.68 ppm, trim_minus 89.03 ppm, trim_step 5.77 ppm, trim_monotonic 0 over 20 samples, trim_proc 0 ppm over 10, trim_proc_corners 0.268 ppm, all met |
 
 The nodeset changes no device; it only picks which of the two rest states
 the trim decks' search starts from, and the squarer's state does not enter
