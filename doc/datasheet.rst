@@ -697,25 +697,25 @@ The kick rows do not run at ff_hot, where the clamp is shallowest.
 Three of the project's rows are missed, and each stands on the sign-off's
 pending list with its reason:
 
-* clock_settle. The clock enters 20 ppm of its final frequency 70.38 us
-  after RDY at tt, against 40 us (section 5.4). Three recorded attempts gave
+* clock_settle. The clock enters 20 ppm of its final frequency 66.72 us
+  after RDY at tt (run D), against 40 us (section 5.4). Three recorded attempts gave
   70.4 us as built, 64.4 us with a 2 Mohm error-amplifier load and 50.8 us
   with I_max at 300 uA, which the start-up model could not follow (section 4
   of the note on the amplitude regulator). They leave the growth from the
   trip to A_reg at I_max as the cause.
-* model_startup. The model reads start-up at 286.3 us at ss_hot against the
-  project's 250 us (236.2 to 244.0 us at the other corners). At ss_hot the
+* model_startup. The model reads start-up at 294.0 us at ss_hot against the
+  project's 250 us (235.9 to 244.1 us at the other corners, run D). At ss_hot the
   regulation is soft, and the clock stays more than 20 ppm high at I_max
   until XI has nearly reached A_reg. The design was not changed.
-* model_energy. The model reads 75.04 nJ at tt against the project's 60 nJ,
+* model_energy. The model reads 75.55 nJ at tt (run D) against the project's 60 nJ,
   because the core draws I_max (about 216 uA) from EN until XI nears A_reg,
   some 200 us later. The locked energy row (100 nJ) holds. The design was not
   changed.
 
 The sign-off plants the faults in the table below, each as a patch, and
-requires the named row or check to fail with it. The fault stage of run S
-was stopped before it ended, so the figures come from the earlier runs that
-each entry names. The fault bias_mirror_ratio was run alone (run B), and
+requires the named row or check to fail with it. In run D the fault stage
+caught all three faults of signoff/cisvel.toml (3 of 3 items passed); the
+figures come from the runs that each entry names. The fault bias_mirror_ratio was run alone (run B), and
 rn_min failed at ss_hot. The fault det_offset_short on the detector's
 junction reference was run as scratch det runs with its patch applied.
 The other two were caught in run F, whose loop logic and bank are those of
@@ -1106,8 +1106,8 @@ The start bench runs the whole macro on transistors, with the loop logic in
 Icarus, from EN at tt with TRIM at 41. The crystal's motional arm is preset to
 90% of the motional current that holds the detector's trip at code 0, so
 that the loop still needs growth to start stepping, and the run goes on for
-100 us after RDY. In run S the detector tripped at 108.34 mV on XI, the
-preset was 176.59 uA peak, and RDY rose 17.52 us after EN with the bank at
+100 us after RDY. In run D the detector tripped at 111.77 mV on XI, the
+preset was 182.17 uA peak, and RDY rose 19.18 us after EN with the bank at
 code 41 (row function_tt). The bench keeps CLK, RDY and PC. The figure below
 shows the highest and lowest CLK level in each oscillator cycle, and RDY,
 from that run.
@@ -1120,11 +1120,12 @@ from that run.
 
 The clock frequency of each 2 us window is taken from its edges and set
 against the final frequency, the mean over the last 10 us, in which PC moved
-by 2.62 mV. After RDY the clock stands 63 to 78 ppm above its final
+by 1.76 mV (run D). After RDY the clock stands 63 to 78 ppm above its final
 frequency while the core runs at I_max and XI grows, rises to 131 ppm about
 50 us after RDY while the regulator cuts the current and PC rises from
-0.34 V to 0.64 V, and enters 20 ppm of its final frequency for good 70.38 us
-after RDY (row clock_settle, against 40 us, missed). Note that the run's
+0.34 V to 0.64 V (run S), and enters 20 ppm of its final frequency for good
+66.72 us after RDY in run D (70.38 us in run S; row clock_settle, against
+40 us, missed). Note that the run's
 absolute frequency reads about 320 ppm low, because the crystal is
 integrated at 100 steps a cycle. Differences over time in one run are nearly
 untouched by that.
@@ -1168,7 +1169,7 @@ each code's frequency as the error from 24.000 MHz at every corner, with the
 .. figure:: plots/cisvel_frequency.png
    :alt: frequency error from 24.000 MHz against bank code at four corners
 
-   Frequency at the settled gm against bank code, run D, extracted bank.
+   Frequency at the settled gm against bank code, run T, extracted bank.
 
 The table below gives the figures of the same runs. The range and step are
 taken around the code nearest 24.000 MHz.
@@ -1294,7 +1295,7 @@ specification's limits at code 0 and at the nominal code.
 .. figure:: plots/cisvel_rn.png
    :alt: negative resistance against bank code at four corners
 
-   Negative resistance against bank code, run D, extracted bank.
+   Negative resistance against bank code, run T, extracted bank.
 
 The table below gives the figures at code 0, at the nominal code 41 and at
 code 63.
@@ -1574,16 +1575,15 @@ trim_proc is 0 ppm.
 
 The sign-off's pending list holds the items below.
 
-* The clock enters 20 ppm of its final frequency 70.38 us after RDY at tt,
-  against the 40 us of clock_settle (section 5.4). Three recorded attempts
+* The clock enters 20 ppm of its final frequency 66.72 us after RDY at tt
+  (run D), against the 40 us of clock_settle (section 5.4). Three recorded attempts
   leave the growth from the trip to A_reg at I_max as the cause.
-* The model reads start-up at 286.3 us at ss_hot, against the 250 us of
-  model_startup, and the transistors of an earlier long run of the same regulator agreed at
-  284.9 us (section 4 of the note on the start-up model with the
+* The model reads start-up at 294.0 us at ss_hot (run D), against the 250 us
+  of model_startup, and the transistors of runs L agree at 289.9 us (section 4 of the note on the start-up model with the
   regulator). At ss_hot the regulation is soft, and the clock stays more than
   20 ppm high at I_max until XI has nearly reached A_reg. The design was not
   changed.
-* The model reads start-up energy at 75.04 nJ at tt, against the 60 nJ of
+* The model reads start-up energy at 75.55 nJ at tt (run D), against the 60 nJ of
   model_energy, because the core draws I_max from EN until XI nears A_reg.
   The locked energy row (100 nJ) holds, and the design was not changed.
 * The sleep current leaves out the loop logic. As kit cells on VDD the logic

@@ -79,9 +79,11 @@ block runs at the same corner (scripts/model_params.tcl). The datasheet,
 ## 3. Results
 
 The table below gives the figures of the specification's rows. They come from
-the sign-off run of db6d28e: `bash .ci/run` on a clean clone of commit
-db6d28e, whose spec stage ran `signoff run` on `signoff/cisvel.toml`. Its
-fault stage was stopped before it ended. Every bench that holds the analog
+the CI run of 35c76df: `bash .ci/run` on a clean clone of commit 35c76df,
+whose circuits are those of this design. Its trim and trimproc benches
+stopped at tt sample 6 on the operating point's log, so the trim rows come
+from `signoff sim signoff/cisvel.toml trim trimproc` on the final commit,
+whose trim decks start that search with CLK low. Every bench that holds the analog
 top simulates the drawn bank from its extraction and the other cells (bias,
 regulator, core, detector, squarer, power-on reset) from their schematics, so
 the sign-off labels those rows "met on the schematic". The model rows run the
@@ -89,25 +91,25 @@ start-up model on parameters from the same benches.
 
 | Row             | Limit            | Worst figure        | Where             | Source      |
 |-----------------|------------------|---------------------|-------------------|-------------|
-| rn_min          | at least 400 ohm | 690.9 ohm           | ss_hot            | transistors |
+| rn_min          | at least 400 ohm | 690.7 ohm           | ss_hot            | transistors |
 | rn_nom          | at least 60 ohm  | 221.6 ohm           | ss_hot            | transistors |
-| startup         | at most 500 us   | 286.3 us            | ss_hot            | model       |
-| energy          | at most 100 nJ   | 75.04 nJ            | tt                | model       |
-| tau_agree       | at most 15%      | 0.35%               | ss_cold           | model and transistors |
-| idd             | at most 230 uA   | 118.9 uA            | tt                | transistors |
+| startup         | at most 500 us   | 294.0 us            | ss_hot            | model       |
+| energy          | at most 100 nJ   | 75.55 nJ            | tt                | model       |
+| tau_agree       | at most 15%      | 0.34%               | ss_cold           | model and transistors |
+| idd             | at most 230 uA   | 118.5 uA            | tt                | transistors |
 | trim_plus       | at least 50 ppm  | 306.7 ppm           | tt, 20 samples    | transistors |
 | trim_minus      | at least 50 ppm  | 89.03 ppm           | tt, 20 samples    | transistors |
 | trim_step       | at most 7 ppm    | 5.77 ppm            | tt, 20 samples    | transistors |
 | trim_monotonic  | 0 reversals      | 0                   | tt, 20 samples    | transistors |
 | trim_proc       | at most 1 ppm    | 0 ppm               | tt, 10 samples    | transistors |
-| loop_cycles     | at most 450      | 374.4 cycles        | ss_cold           | transistors |
+| loop_cycles     | at most 450      | 368.4 cycles        | ss_cold           | transistors |
 | loop_rails      | at most 10% VDD  | 0%                  | every corner      | transistors |
 | loop_cycles_mc  | at most 450      | 350.0 cycles        | tt, 8 samples     | transistors |
-| loop_rails_mc   | at most 10% VDD  | 1.50%               | tt, 8 samples     | transistors |
-| function_tt     | 0 codes          | 0                   | tt                | transistors |
-| core_pm         | at least 45 deg  | 89.8 deg            | ss_cold           | transistors |
-| squarer_pm      | at least 45 deg  | 63.1 deg            | ss_hot            | transistors |
-| core_wake       | at most 20 us    | 3.50 us             | ss_cold           | transistors |
+| loop_rails_mc   | at most 10% VDD  | 0%                  | tt, 8 samples     | transistors |
+| function_tt     | 0 codes          | 0 codes             | tt                | transistors |
+| core_pm         | at least 45 deg  | 89.8 deg            | ss_hot            | transistors |
+| squarer_pm      | at least 45 deg  | 63.7 deg            | ss_hot            | transistors |
+| core_wake       | at most 20 us    | 3.51 us             | ss_cold           | transistors |
 | squarer_wake    | at most 20 us    | 2.94 us             | ss_cold           | transistors |
 | logic_bench     | 0 failures       | 0 of 166 checks     | Icarus            | RTL and model |
 | logic_reset     | 0 unknown        | 0                   | Icarus            | gate netlist |
@@ -118,8 +120,8 @@ start-up model on parameters from the same benches.
 
 Every row of the specification is met. The model's start-up runs from 5 nA of
 motional current to the last instant the clock is outside 20 ppm of its
-settled frequency with TRIM at 41: 236.2 us at tt, 243.3 us at ss_cold,
-286.3 us at ss_hot and 244.0 us at ff_hot. The trim rows take each code's
+settled frequency with TRIM at 41: 235.9 us at tt, 241.0 us at ss_cold,
+294.0 us at ss_hot and 244.1 us at ff_hot. The trim rows take each code's
 frequency at the settled gm, where 24.000 MHz lies at code 38 at tt.
 
 Outside CI, `make startlong` starts the whole macro on transistors from 5 nA
@@ -132,24 +134,24 @@ The project adds rows of its own, taken from the design reviews and the plan.
 
 | Row                 | Limit              | Worst figure        | Where          | Status |
 |---------------------|--------------------|---------------------|----------------|--------|
-| reg_amplitude       | 172.5 to 320 mV    | 235.0 to 273.5 mV   | ss_hot, ss_cold | met   |
-| reg_amplitude_mc    | 172.5 to 320 mV    | 247.1 to 253.7 mV   | tt, 8 samples  | met    |
-| steady_amplitude    | at least 197 mV    | 230.1 mV            | ss_hot         | met    |
-| steady_amplitude_mc | at least 197 mV    | 243.5 mV            | tt, 8 samples  | met    |
+| reg_amplitude       | 172.5 to 320 mV    | 235.1 to 273.2 mV   | ss_hot, ss_cold | met   |
+| reg_amplitude_mc    | 172.5 to 320 mV    | 247.2 to 253.7 mV   | tt, 8 samples  | met    |
+| steady_amplitude    | at least 197 mV    | 230.3 mV            | ss_hot         | met    |
+| steady_amplitude_mc | at least 197 mV    | 243.2 mV            | tt, 8 samples  | met    |
 | regulator_wake      | at most 20 us      | 3.82 us             | ss_cold        | met    |
 | alc_pm              | at least 45 deg    | 68.6 deg            | ss_cold        | met    |
-| clock_settle        | at most 40 us      | 70.38 us            | tt             | missed |
-| model_startup       | at most 250 us     | 286.3 us            | ss_hot         | missed |
-| model_energy        | at most 60 nJ      | 75.04 nJ            | tt             | missed |
-| model_fold          | -5 to 5%           | 2.17%               | ff_hot         | met    |
-| sleep_current       | at most 1 uA       | 0.450 uA, analog top only | ff_hot   | met    |
-| det_trip            | 102 to 138 mV      | 111.8 to 127.9 mV   | ff_hot, ss_hot | met    |
-| macro_trip          | 102 to 138 mV      | 108.3 to 130.9 mV   | tt, ss_hot     | met    |
-| macro_trip_mc       | 102 to 138 mV      | 108.3 to 128.4 mV   | tt, 8 samples  | met    |
+| clock_settle        | at most 40 us      | 66.72 us            | tt             | missed |
+| model_startup       | at most 250 us     | 294.0 us            | ss_hot         | missed |
+| model_energy        | at most 60 nJ      | 75.55 nJ            | tt             | missed |
+| model_fold          | -5 to 5%           | +2.24%              | ff_hot         | met    |
+| sleep_current       | at most 1 uA       | 0.453 uA, analog top only | ff_hot   | met    |
+| det_trip            | 102 to 138 mV      | 116.1 to 124.3 mV   | ss_hot, ss_cold | met    |
+| macro_trip          | 102 to 138 mV      | 106.6 to 113.7 mV   | ss_hot, ff_hot | met    |
+| macro_trip_mc       | 102 to 138 mV      | 109.3 to 133.0 mV   | tt, 8 samples  | met    |
 | trim_minus_corners  | at least 50 ppm    | 65.26 ppm           | ff_hot         | met    |
 | trim_step_corners   | at most 7 ppm      | 6.33 ppm            | ss_hot         | met    |
-| trim_proc_corners   | at most 1 ppm      | 0 ppm               | every corner   | met    |
-| trim_rule           | at most 2 ppm      | 0.004 ppm           | tt             | met    |
+| trim_proc_corners   | at most 1 ppm      | 0.268 ppm           | ff_hot         | met    |
+| trim_rule           | at most 2 ppm      | 0.0130 ppm          | tt             | met    |
 | kick_plate          | at least -0.6 V    | -0.502 V            | ss_cold        | met    |
 | kick_junction       | at most 10 nA      | 0.603 nA            | ss_hot         | met    |
 | restart_code        | 0 codes            | 0                   | tt             | met    |
@@ -170,18 +172,18 @@ also passed DRC (no error in the kit's deck), LVS (a unique match) and its
 planted layout fault, which LVS caught.
 
 Three of the project's rows are missed and stand in `signoff/pending` with
-their reasons. The clock enters 20 ppm of its final frequency 70.38 us after
+their reasons. The clock enters 20 ppm of its final frequency 66.72 us after
 RDY at tt, against 40 us, because XI grows from the trip to the regulated
 amplitude at I_max before the current is cut. The model's start-up at ss_hot
-(286.3 us against 250 us) is long because the regulation is soft there and
+(294.0 us against 250 us) is long because the regulation is soft there and
 the clock stays over 20 ppm high at I_max until XI has nearly reached the
-regulated amplitude. The start-up energy at tt (75.04 nJ against 60 nJ) is
+regulated amplitude. The start-up energy at tt (75.55 nJ against 60 nJ) is
 high because the core draws I_max, about 216 uA, for some 200 us. The locked
 rows startup (500 us) and energy (100 nJ) hold, and the design was not
 changed for these three.
 
-The fault stage of the sign-off run was stopped, so the planted faults have
-their figures from earlier runs. The regulator's I_max mirror drawn as one
+The fault stage of the CI run of 35c76df caught all three planted faults of
+`signoff/cisvel.toml`; their figures come from the runs named below. The regulator's I_max mirror drawn as one
 1 um finger instead of four (bias_mirror_ratio) drops I_max to about a
 quarter, and rn_min then read 330.95 ohm at ss_hot, 466.35 ohm at the best
 corner, against at least 400 ohm (`signoff sim signoff/cisvel.toml rn` on a
