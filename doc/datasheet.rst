@@ -295,7 +295,7 @@ were made outside CI.
    * - Run
      - Command
    * - D
-     - the CI run of 35c76df: ``bash .ci/run`` on a clean clone of commit 35c76df with an empty HOME (spec and fault stages of ``signoff run`` on signoff/cisvel.toml), with two long runs L sharing the cores for its first hour. Its trim and trimproc benches stopped at tt sample 6 on the operating point's log; the trim decks now start that search with CLK low
+     - the CI run of 35c76df: ``bash .ci/run`` on a clean clone of commit 35c76df with an empty HOME (spec and fault stages of ``signoff run`` on signoff/cisvel.toml), with two long runs L sharing the cores for its first hour. Its trim and trimproc benches stopped at tt sample 6 on the operating point's log; the squarer now starts every operating point's search with CLK low
    * - T
      - ``signoff sim signoff/cisvel.toml trim trimproc`` on the final commit, at every corner and the rows' samples
    * - S
@@ -1049,8 +1049,7 @@ last 50 us, and start-up is the end of the last window that is unclocked or
 more than 20 ppm from it. The bench fails unless the clock then stays inside
 the band for 50 us. Runs L were made on commit cc9e2f5, whose detector has
 its junction reference and whose squarer's output stage was still a plain
-inverter; the Schmitt stage that replaced it does not set the clock's
-frequency or the envelope. The table below sets them beside the model bench
+inverter; they were not repeated with the Schmitt stage. The table below sets them beside the model bench
 of run D at the same corners.
 
 .. list-table::
@@ -1593,16 +1592,18 @@ The sign-off's pending list holds the items below.
   finished in 15 minutes. No choice of single-threshold cells reaches 1 uA
   there, and a switched rail with its own reset and isolation is not built,
   so the sleep bench leaves the logic out.
-* The trip deck that the loop, start and model benches share starts its arm
-  current at full amplitude, which steps XI's DC by about 80 mV at tt. The
-  step reaches the detector through its coupling capacitor, so macro_trip and
-  macro_trip_mc read XI's amplitude in the first cycles (106.6 to 113.7 mV
-  over the corners, loop bench) rather than the detector's threshold, and the
-  model takes its detection level from the same deck. With a drive that grows
-  over 12 us, a scratch copy of the deck trips at 119.1 to 128.3 mV, 2 to 4 mV
-  over the det bench (scratch runs at the four corners, schematic with the
-  extracted bank). The shared deck was not changed, because every preset of
-  those benches is taken from it.
+A limit of the benches, not on the pending list because no row fails under
+it: the trip deck that the loop, start and model benches share starts its
+arm current at full amplitude, which steps XI's DC by about 80 mV at tt. The
+step reaches the detector through its coupling capacitor, so macro_trip and
+macro_trip_mc read XI's amplitude in the first cycles (106.6 to 113.7 mV over
+the corners, loop bench) rather than the detector's threshold, and the model
+takes its detection level from the same deck. With a drive that grows over
+12 us, a scratch copy of the deck trips at 119.1 to 128.3 mV, 2 to 4 mV over
+the det bench (scratch runs at the four corners, schematic with the extracted
+bank); both lie inside the 102 to 138 mV of the rows. The shared deck was not
+changed, because every preset of those benches is taken from it (note on the
+detector's offset reference).
 
 The detector item of the earlier list is closed. The detector tripped at
 94.4 mV at slow transistors, -40 C and 1.08 V with fast passives (crossing

@@ -83,7 +83,7 @@ the CI run of 35c76df: `bash .ci/run` on a clean clone of commit 35c76df,
 whose circuits are those of this design. Its trim and trimproc benches
 stopped at tt sample 6 on the operating point's log, so the trim rows come
 from `signoff sim signoff/cisvel.toml trim trimproc` on the final commit,
-whose trim decks start that search with CLK low. Every bench that holds the analog
+whose squarer starts every operating point's search with CLK low. Every bench that holds the analog
 top simulates the drawn bank from its extraction and the other cells (bias,
 regulator, core, detector, squarer, power-on reset) from their schematics, so
 the sign-off labels those rows "met on the schematic". The model rows run the
@@ -201,11 +201,12 @@ leaves out the loop logic, whose leakage as kit cells is 2.28 uA at ff_hot
 the lowest regulated amplitude that reg_amplitude admits (172.5 mV), not a
 periodic noise analysis.
 
-The pending list also holds the logic's sleep leakage, the shared trip deck's
-step start (trip_deck: macro_trip reads XI's amplitude in the first cycles,
-106.6 to 113.7 mV, rather than the detector's threshold) and the renewal of
-the datasheet's curves to the regulated design, none of them a row that the
-sign-off judges. The detector's trip at the crossing of slow transistors with
+The pending list also holds the logic's sleep leakage (sleep_logic), a part
+not built: the sleep figure leaves the logic out. The shared trip deck starts
+its arm at full amplitude, so macro_trip reads XI's amplitude in the first
+cycles (106.6 to 113.7 mV) rather than the detector's threshold (119.1 to
+128.3 mV with a drive grown over 12 us, scratch runs); both lie inside the
+row's window, so this stays a written limit of the bench, not a pending item. The detector's trip at the crossing of slow transistors with
 fast passives (94.4 mV) is mended: its offset is now a thirteenth of a
 junction voltage from a string of like rhigh units, and the det bench trips at
 116.9 to 127.7 mV at eight crossings (crossing run of the det bench,
@@ -215,7 +216,7 @@ The squarer's output stage is a Schmitt trigger. With a plain inverter there,
 two of the loop bench's eight samples gave a clock runt (32.87% and 19.79% of
 VDD, against 10%) while the core woke under a ringing crystal and stepped
 XO's mean past the squarer's slow self-bias. The Schmitt stage can rest in
-either state, so the trim decks start their operating point with CLK low
+either state, so the cell starts every operating point's search with CLK low
 (note on the clock runt while the core wakes).
 
 ## 4. Sign-off
@@ -265,7 +266,7 @@ those of the long transistor starts from their run folders:
 The table below gives the wall time of one run of each bench in the CI run
 of eca3239 (`bash .ci/run` on a clean clone, nothing else running), taken
 from the times of each run folder's files. That commit's squarer differed
-from this design's by one device width, which does not change these times.
+from this design's by one device width.
 
 | Bench    | Runs                         | Wall time of one run |
 |----------|------------------------------|----------------------|

@@ -6,9 +6,11 @@ The CI run of commit 6a82fd7 failed loop_rails_mc: the clock's worst rail
 gap was 32.87% of VDD at tt sample 7 and 19.79% at sample 8, against at most
 10% (loop bench, transistors with the extracted bank). The other six samples
 and the four corners gave 0%. The CI run of db6d28e had met the row at 1.50%.
-The squarer did not change between the two; the detector gained the devices
-of its junction reference, and since the kit's mismatch draws follow the
-order of the devices in the netlist, the samples after it drew other values.
+The squarer did not change between the two; the detector, instanced before
+the squarer, gained the devices of its junction reference. With a fixed seed
+the samples then drew other values for the later devices, which is the
+likely reason that these two samples changed; it was not checked draw by
+draw.
 
 ## Cause
 
@@ -63,12 +65,12 @@ followed the unstable one into a fold.
 | Attempt | Change | Result |
 |---------|--------|--------|
 | 1 | second inverter's PMOS 4 um instead of 2 um, so B rests near VDD, clear of the window | scratch op at tt sample 6 completed (B 1.097 V); `signoff sim` of sq, trim and trimproc met; but the CI run of eca3239 gave a runt at tt in the loop bench (28.17% of VDD, 1.33 us after EN) and "Timestep too small" in the model bench's squarer run at ss_cold and ss_hot. Reverted. |
-| 2 | squarer as in 35c76df; the trim decks (trimproc_ac.spice) start the operating point's search with CLK low by a nodeset, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; `signoff sim signoff/cisvel.toml trim trimproc` at every corner and sample: trim_plus 306.68 ppm, trim_minus 89.03 ppm, trim_step 5.77 ppm, trim_monotonic 0 over 20 samples, trim_proc 0 ppm over 10, trim_proc_corners 0.268 ppm, all met |
+| 2 | squarer as in 35c76df; a nodeset in the trim deck (trimproc_ac.spice) starts the operating point's search with CLK low, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; `signoff sim signoff/cisvel.toml trim trimproc` at every corner and sample: all trim rows met. Superseded: the steady bench's deck logged the same gmin warning at that sample, so the fix belonged in the cell, not in one bench |
+| 3 | the nodeset moved into the squarer's schematic (`.nodeset v(CLK)=0` inside the cell), so every bench's operating point starts from CLK low; the trim deck's own nodeset removed | scratch op of the trim deck at tt sample 6 with the nodeset inside the subcircuit: gmin stepping completed, CLK 0 V; see the runs below |
 
 The nodeset changes no device; it only picks which of the two rest states
-the trim decks' search starts from, and the squarer's state does not enter
-their AC solution at XI and XO. Other benches did not stop on it in the CI
-run of 35c76df.
+an operating point's search starts from. A transient that starts with EN
+low has one operating point whatever the nodeset says.
 
 Every figure in this note is from the schematic cells with the extracted
 bank.
