@@ -715,7 +715,9 @@ pending list with its reason:
 The sign-off plants the faults in the table below, each as a patch, and
 requires the named row or check to fail with it. In run D the fault stage
 caught all three faults of signoff/cisvel.toml (3 of 3 items passed); the
-figures come from the runs that each entry names. The fault bias_mirror_ratio was run alone (run B), and
+figures come from the runs that each entry names. None of them moves a figure of the
+model, which the specification asks of one circuit fault; that item is on
+the pending list (section 12). The fault bias_mirror_ratio was run alone (run B), and
 rn_min failed at ss_hot. The fault det_offset_short on the detector's
 junction reference was run as scratch det runs with its patch applied.
 The other two were caught in run F, whose loop logic and bank are those of
@@ -1592,6 +1594,13 @@ The sign-off's pending list holds the items below.
   finished in 15 minutes. No choice of single-threshold cells reaches 1 uA
   there, and a switched rail with its own reset and isolation is not built,
   so the sleep bench leaves the logic out.
+* No planted circuit fault moves a figure of the model yet. With
+  bias_mirror_ratio applied the model bench read start-up at 362.9 us at tt,
+  467.6 us at ss_hot and 440.5 us at ff_hot, under the 500 us of startup, and
+  its ss_cold run stopped on an ngspice error. A squarer whose first inverter
+  is drawn at 0.13 um instead of 1 um raised the energy at tt only to
+  77.99 nJ, under 100 nJ (scratch runs of the model bench with each patch).
+
 A limit of the benches, not on the pending list because no row fails under
 it: the trip deck that the loop, start and model benches share starts its
 arm current at full amplitude, which steps XI's DC by about 80 mV at tt. The

@@ -183,7 +183,10 @@ rows startup (500 us) and energy (100 nJ) hold, and the design was not
 changed for these three.
 
 The fault stage of the CI run of 35c76df caught all three planted faults of
-`signoff/cisvel.toml`; their figures come from the runs named below. The regulator's I_max mirror drawn as one
+`signoff/cisvel.toml`; their figures come from the runs named below. None of
+them moves a figure of the model, as the specification asks of one circuit
+fault; that stands on the pending list (fault_model_figure) with the two
+faults tried for it. The regulator's I_max mirror drawn as one
 1 um finger instead of four (bias_mirror_ratio) drops I_max to about a
 quarter, and rn_min then read 330.95 ohm at ss_hot, 466.35 ohm at the best
 corner, against at least 400 ohm (`signoff sim signoff/cisvel.toml rn` on a
