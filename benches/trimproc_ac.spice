@@ -16,6 +16,12 @@ gcancel 0 xo xi xhold 0
 * goes straight to gmin stepping.
 .option noopiter
 
+* The squarer's Schmitt stage can rest in either state when B sits inside its
+* window, and gmin stepping then followed the unstable branch into a fold at
+* one mismatch draw. CLK starts its search low, as it rests with EN low; the
+* squarer's state does not enter the AC solution at XI and XO.
+.nodeset v(clk)=0
+
 * The code is set on the bank's line drivers by alter rather than by
 * alterparam, because the reset that alterparam needs reloads the whole
 * circuit, which took most of the run.

@@ -295,7 +295,7 @@ were made outside CI.
    * - Run
      - Command
    * - D
-     - the CI run of 35c76df: ``bash .ci/run`` on a clean clone of commit 35c76df with an empty HOME (spec and fault stages of ``signoff run`` on signoff/cisvel.toml), with two long runs L sharing the cores for its first hour. Its trim and trimproc benches stopped at tt sample 6 on the operating point's log; the squarer now starts every operating point's search with CLK low
+     - the CI run of 35c76df: ``bash .ci/run`` on a clean clone of commit 35c76df with an empty HOME (spec and fault stages of ``signoff run`` on signoff/cisvel.toml), with two long runs L sharing the cores for its first hour. Its trim and trimproc benches stopped at tt sample 6 on the operating point's log; the trim deck now starts that search with CLK low
    * - T
      - ``signoff sim signoff/cisvel.toml trim trimproc`` on the final commit, at every corner and the rows' samples
    * - S

@@ -105,8 +105,6 @@ C {lab_pin.sym} 2680 -660 0 0 {name=l93 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2720 -630 0 0 {name=l94 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 2720 -660 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {a quarter of the stack's beta: B must rise to about 0.7 V before CLK falls} 2760 -680 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} 1900 -300 0 0 {name=NODESET only_toplevel=false value=".nodeset v(CLK)=0"}
-T {the Schmitt stage can rest in either state when B sits inside its window, so every operating point starts its search at the state CLK holds with EN low; a nodeset moves no device and no transient} 1900 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 200 -250 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 200 -280 0 0 {name=l54 sig_type=std_logic lab=XO}
 C {lab_pin.sym} 200 -220 0 0 {name=l55 sig_type=std_logic lab=VSS}

@@ -83,7 +83,7 @@ the CI run of 35c76df: `bash .ci/run` on a clean clone of commit 35c76df,
 whose circuits are those of this design. Its trim and trimproc benches
 stopped at tt sample 6 on the operating point's log, so the trim rows come
 from `signoff sim signoff/cisvel.toml trim trimproc` on the final commit,
-whose squarer starts every operating point's search with CLK low. Every bench that holds the analog
+whose trim deck starts that search with CLK low. Every bench that holds the analog
 top simulates the drawn bank from its extraction and the other cells (bias,
 regulator, core, detector, squarer, power-on reset) from their schematics, so
 the sign-off labels those rows "met on the schematic". The model rows run the
@@ -219,7 +219,7 @@ The squarer's output stage is a Schmitt trigger. With a plain inverter there,
 two of the loop bench's eight samples gave a clock runt (32.87% and 19.79% of
 VDD, against 10%) while the core woke under a ringing crystal and stepped
 XO's mean past the squarer's slow self-bias. The Schmitt stage can rest in
-either state, so the cell starts every operating point's search with CLK low
+either state, so the trim deck starts its operating point with CLK low
 (note on the clock runt while the core wakes).
 
 ## 4. Sign-off

@@ -65,12 +65,14 @@ followed the unstable one into a fold.
 | Attempt | Change | Result |
 |---------|--------|--------|
 | 1 | second inverter's PMOS 4 um instead of 2 um, so B rests near VDD, clear of the window | scratch op at tt sample 6 completed (B 1.097 V); `signoff sim` of sq, trim and trimproc met; but the CI run of eca3239 gave a runt at tt in the loop bench (28.17% of VDD, 1.33 us after EN) and "Timestep too small" in the model bench's squarer run at ss_cold and ss_hot. Reverted. |
-| 2 | squarer as in 35c76df; a nodeset in the trim deck (trimproc_ac.spice) starts the operating point's search with CLK low, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; `signoff sim signoff/cisvel.toml trim trimproc` at every corner and sample: all trim rows met. Superseded: the steady bench's deck logged the same gmin warning at that sample, so the fix belonged in the cell, not in one bench |
-| 3 | the nodeset moved into the squarer's schematic (`.nodeset v(CLK)=0` inside the cell), so every bench's operating point starts from CLK low; the trim deck's own nodeset removed | scratch op of the trim deck at tt sample 6 with the nodeset inside the subcircuit: gmin stepping completed, CLK 0 V; see the runs below |
+| 2 | squarer as in 35c76df; a nodeset in the trim deck (trimproc_ac.spice) starts the operating point's search with CLK low, the state in which CLK rests with EN low | scratch op at tt sample 6: gmin stepping completed, CLK 0 V; `signoff sim signoff/cisvel.toml trim trimproc` at every corner and sample: all trim rows met. Kept, after attempt 3 failed |
+| 3 | the nodeset moved into the squarer's schematic (`.nodeset v(CLK)=0` inside the cell), so that every bench's operating point would start from CLK low, since the steady bench's deck logged the same gmin warning at tt sample 6 (without stopping) | scratch op of the trim deck at tt sample 6 completed and the trim, trimproc and sq benches met every row; but the CI run of 6924a2c stopped the loop bench's gain deck at tt sample 6 on "Dynamic gmin stepping failed" and the stab bench at ss_cold on "Transient op failed, timestep too small". Reverted to attempt 2 |
 
 The nodeset changes no device; it only picks which of the two rest states
-an operating point's search starts from. A transient that starts with EN
-low has one operating point whatever the nodeset says.
+the trim deck's operating point starts its search from, and the squarer's
+state does not enter that deck's AC solution at XI and XO. It stays a
+special case in one deck: a rest state that is unique in the cell itself
+(attempt 1) and a nodeset in the cell (attempt 3) each broke other benches.
 
 Every figure in this note is from the schematic cells with the extracted
 bank.
