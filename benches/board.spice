@@ -2,7 +2,7 @@
 * board.spice  --  crystal, board parasitics and bench reference current
 * ---------------------------------------------------------------------------
 
-* bank code that gives 24.000 MHz at typical, the trim code of the benches
+* nominal bank code (CL 8 pF), the trim code of the benches
 .param nom=41
 
 * crystal shunt capacitance and 4 pF of pad and board on each node

@@ -353,8 +353,8 @@ specification is met.
      - D, model against transistors, extracted bank
    * - idd
      - at most 230 uA
-     - 118.5 uA
-     - 118.5 uA
+     - 118.5 uA, interpolated
+     - 118.5 uA, interpolated
      - tt
      - D, transistors, extracted bank
    * - trim_plus
@@ -1329,7 +1329,9 @@ code 63.
 8. Supply current
 =================
 
-The steady supply current is 118.9 uA at tt (row idd, run S). It is the sum
+The current bench puts the steady supply current at 118.9 uA at tt (row idd,
+run S) by interpolation across the steep part of the regulator's curve, not
+from a settled run. The model ends at 87.3 uA. The bench's figure is the sum
 of the analog top oscillating at the nominal code with DETEN low and of the
 loop logic as kit cells idling after RDY, whose clock is gated. The current
 bench presets the arm at three amplitudes around A_reg and takes the analog
@@ -1374,10 +1376,8 @@ The figure below shows the model's supply current from EN at every corner.
 It starts with the core at I_max and the squarer idling at its switching
 point while XO is small. It falls as XO grows, again at RDY, when the
 detector is switched off, and most as the regulator cuts the core's current.
-At tt the model ends at 87.3 uA, 31.6 uA under the current bench's figure
-with the logic. The model takes the regulated core current from its band
-levels, while the current bench interpolates across the steep part of the
-regulator's curve.
+At tt the model ends 31.6 uA under the current bench's figure with the
+logic: the model takes the regulated core current from its band levels.
 
 .. figure:: plots/cisvel_model_supply.png
    :alt: supply current against time from EN, model, four corners

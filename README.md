@@ -24,15 +24,15 @@ its current to about 40 uA as XI reaches the regulated amplitude, near 250 mV.
 
 The macro has the pins below.
 
-| Pin       | Direction | Function                                                       |
-|-----------|-----------|----------------------------------------------------------------|
-| VDD, VSS  | supply    | 1.08 to 1.32 V                                                 |
-| XI, XO    | analog    | crystal; each node carries about 4 pF of board parasitic       |
-| IBIAS     | in        | 10 uA sourced into the pin                                     |
-| EN        | in        | high runs; low powers every block down and resets the loop     |
-| TRIM[5:0] | in        | static trim code; 41 gives 24.000 MHz at typical               |
-| CLK       | out       | rail-to-rail 24 MHz clock into one standard-cell input         |
-| RDY       | out       | asserted once the bank holds TRIM                              |
+| Pin       | Direction | Function                                                                            |
+|-----------|-----------|-------------------------------------------------------------------------------------|
+| VDD, VSS  | supply    | 1.08 to 1.32 V                                                                      |
+| XI, XO    | analog    | crystal; each node carries about 4 pF of board parasitic                            |
+| IBIAS     | in        | 10 uA sourced into the pin                                                          |
+| EN        | in        | high runs; low powers every block down and resets the loop                          |
+| TRIM[5:0] | in        | static trim code from production trim (38 gives 24.000 MHz at typical once settled) |
+| CLK       | out       | rail-to-rail 24 MHz clock into one standard-cell input                              |
+| RDY       | out       | asserted once the bank holds TRIM                                                   |
 
 ## 2. Blocks
 
@@ -96,7 +96,7 @@ start-up model on parameters from the same benches.
 | startup         | at most 500 us   | 294.0 us            | ss_hot            | model       |
 | energy          | at most 100 nJ   | 75.55 nJ            | tt                | model       |
 | tau_agree       | at most 15%      | 0.34%               | ss_cold           | model and transistors |
-| idd             | at most 230 uA   | 118.5 uA            | tt                | transistors |
+| idd             | at most 230 uA   | 118.5 uA, interpolated | tt             | transistors |
 | trim_plus       | at least 50 ppm  | 306.7 ppm           | tt, 20 samples    | transistors |
 | trim_minus      | at least 50 ppm  | 89.03 ppm           | tt, 20 samples    | transistors |
 | trim_step       | at most 7 ppm    | 5.77 ppm            | tt, 20 samples    | transistors |
