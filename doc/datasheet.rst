@@ -296,6 +296,8 @@ were made outside CI.
      - Command
    * - D
      - the CI run of 35c76df: ``bash .ci/run`` on a clean clone of commit 35c76df with an empty HOME (spec and fault stages of ``signoff run`` on signoff/cisvel.toml), with two long runs L sharing the cores for its first hour. Its trim and trimproc benches stopped at tt sample 6 on the operating point's log; the trim deck now starts that search with CLK low
+   * - G
+     - the CI run of 182030b: ``bash .ci/run`` on a clean clone of commit 182030b with an empty HOME. Its model bench at tt gave the same start-up (235.9 us) and energy (75.55 nJ) as run D, and its record ends at 89.2 uA, 286 us after EN
    * - T
      - ``signoff sim signoff/cisvel.toml trim trimproc`` on the final commit, at every corner and the rows' samples
    * - S
@@ -1331,8 +1333,8 @@ code 63.
 
 The current bench puts the steady supply current at 118.9 uA at tt (row idd,
 run S) by interpolation across the steep part of the regulator's curve, not
-from a settled run. The model ends at 87.3 uA. The bench's figure is the sum
-of the analog top oscillating at the nominal code with DETEN low and of the
+from a settled run. The model ends at 89.2 uA at tt (run G). The bench's
+figure is the sum of the analog top oscillating at the nominal code with DETEN low and of the
 loop logic as kit cells idling after RDY, whose clock is gated. The current
 bench presets the arm at three amplitudes around A_reg and takes the analog
 current at zero envelope growth, interpolated in the growth rate between the
@@ -1376,7 +1378,7 @@ The figure below shows the model's supply current from EN at every corner.
 It starts with the core at I_max and the squarer idling at its switching
 point while XO is small. It falls as XO grows, again at RDY, when the
 detector is switched off, and most as the regulator cuts the core's current.
-At tt the model ends 31.6 uA under the current bench's figure with the
+At tt the model ends 29.7 uA under the current bench's figure with the
 logic: the model takes the regulated core current from its band levels.
 
 .. figure:: plots/cisvel_model_supply.png
