@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* start.spice  --  start from EN past RDY with the bank at the trim code
+* start.spice  --  start from EN to or past RDY at the trim code
 * ---------------------------------------------------------------------------
 
 .include benches/macro_fixture.spice
@@ -32,16 +32,18 @@ while line < 63
   let line = line + 1
 end
 echo "code = $&code"
-
-* on past RDY until the regulator has settled
-let rdy_time = time[last]
-let tend = rdy_time + post_rdy
-delete all
-stop when time > $&tend
-resume
 meas tran en_at when v(en)=$&half rise=1
 meas tran rdy_at when v(rdy)=$&half rise=1
+
+* on past RDY until the regulator has settled, when the bench asks for it
+if post_rdy > 0
+  let rdy_time = time[last]
+  let tend = rdy_time + post_rdy
+  delete all
+  stop when time > $&tend
+  resume
+  wrdata start_clock v(clk) v(xi)
+  wrdata start_pc v(xdut.xa.pc)
+end
 wrdata start_wave v(clk) v(rdy)
-wrdata start_clock v(clk) v(xi)
-wrdata start_pc v(xdut.xa.pc)
 .endc

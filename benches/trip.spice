@@ -17,7 +17,10 @@ ac lin 301 23.99e6 24.02e6
 let idrive = 0.16 / mag(v(xi)[100])
 alterparam idrive=$&idrive
 reset
+* the trip is read from the cycle before DET first rises, so the run ends there
 save v(xi) v(det)
+let half = vdd / 2
+stop when v(det) > $&half
 tran 0.4n 6u 0 0.4n
 wrdata trip_wave v(xi) v(det)
 .endc

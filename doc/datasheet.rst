@@ -700,7 +700,9 @@ Three of the project's rows are missed, and each stands on the sign-off's
 pending list with its reason:
 
 * clock_settle. The clock enters 20 ppm of its final frequency 66.72 us
-  after RDY at tt (run D), against 40 us (section 5.4). Three recorded attempts gave
+  after RDY at tt (run D), against 40 us (section 5.4). The row is now
+  measured outside CI, by the start bench run on past RDY in the long
+  configuration. Three recorded attempts gave
   70.4 us as built, 64.4 us with a 2 Mohm error-amplifier load and 50.8 us
   with I_max at 300 uA, which the start-up model could not follow (section 4
   of the note on the amplitude regulator). They leave the growth from the
@@ -1108,8 +1110,10 @@ each run beside the model.
 The start bench runs the whole macro on transistors, with the loop logic in
 Icarus, from EN at tt with TRIM at 41. The crystal's motional arm is preset to
 90% of the motional current that holds the detector's trip at code 0, so
-that the loop still needs growth to start stepping, and the run goes on for
-100 us after RDY. In run D the detector tripped at 111.77 mV on XI, the
+that the loop still needs growth to start stepping. In CI the run ends at
+RDY. For clock_settle it goes on for 100 us after RDY, which takes about
+90 minutes on the CI machine, so that run is made outside CI (`make
+startsettle`, long configuration). In run D, made before that split, the detector tripped at 111.77 mV on XI, the
 preset was 182.17 uA peak, and RDY rose 19.18 us after EN with the bank at
 code 41 (row function_tt). The bench keeps CLK, RDY and PC. The figure below
 shows the highest and lowest CLK level in each oscillator cycle, and RDY,

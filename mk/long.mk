@@ -5,13 +5,17 @@
 LONG_CONFIG  := long/cisvel_long.toml
 LONG_CORNERS := tt ss_hot
 
-.PHONY: settle startlong trimmid
+.PHONY: settle startsettle startlong trimmid
 
 # clock settling after RDY, about two hours a corner
 settle: all
 	for corner in $(LONG_CORNERS); do \
 	    signoff sim $(LONG_CONFIG) settle --corner $$corner --samples 0 --out build/long/settle_$$corner || exit 1; \
 	done
+
+# start bench run on 100 us past RDY for clock_settle, at tt; about 90 minutes
+startsettle: all
+	signoff sim $(LONG_CONFIG) startsettle --corner tt --samples 0 --out build/long/startsettle_tt
 
 # whole macro from 5 nA of motional current, about two hours a corner
 startlong: all

@@ -57,12 +57,12 @@ $(PLOT_DIR)/trim_%.csv: scripts/trim_bench.tcl scripts/settled_gm.tcl benches/tr
 	signoff sim signoff/cisvel.toml trim --corner $* --samples 0 --out $(PLOT_DIR)/trim_$*
 	cp $(PLOT_DIR)/trim_$*/spec/trim/$*/trim_table.csv $@
 
-# The start bench keeps CLK and RDY only, about nine minutes at tt.
+# The start bench run on past RDY (long configuration), about 90 minutes at tt.
 $(PLOT_DIR)/start_tt.wave: benches/start.spice benches/macro_fixture.spice scripts/start_bench.tcl \
                            $(PLOT_INPUTS) | all
 	@mkdir -p $(PLOT_DIR)
-	signoff sim signoff/cisvel.toml start --corner tt --samples 0 --out $(PLOT_DIR)/start_tt
-	cp $(PLOT_DIR)/start_tt/spec/start/tt/start_wave $@
+	signoff sim long/cisvel_long.toml startsettle --corner tt --samples 0 --out $(PLOT_DIR)/start_tt
+	cp $(PLOT_DIR)/start_tt/spec/startsettle/tt/start_wave $@
 
 # ---- curves ---------------------------------------------------------------
 
@@ -86,8 +86,8 @@ plots-model:
 
 # These read the run folders of a finished sign-off and simulate nothing.
 plots-signoff: $(MODEL_PNGS)
-	$(MAKE) doc/plots/cisvel_frequency.png doc/plots/cisvel_rn.png doc/plots/cisvel_start_tt.png \
-	    TRIM_TABLE=$(SIGNOFF_SPEC)/trim/%/trim_table.csv START_WAVE=$(SIGNOFF_SPEC)/start/tt/start_wave
+	$(MAKE) doc/plots/cisvel_frequency.png doc/plots/cisvel_rn.png \
+	    TRIM_TABLE=$(SIGNOFF_SPEC)/trim/%/trim_table.csv
 
 doc/plots/cisvel_model_start.png: $(MODEL_RECORDS_RUN) scripts/plot.tcl
 	tclsh scripts/plot.tcl start $@ 400 $(MODEL_PAIRS)

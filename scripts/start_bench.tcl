@@ -14,9 +14,13 @@ set ipre [expr {0.9 * [dict get $found trip] / [dict get $found gain_min]}]
 puts [format "trip_mv = %.2f" [expr {1e3 * [dict get $found trip]}]]
 puts [format "preset_ua = %.2f" [expr {1e6 * $ipre}]]
 
-# RDY to the end: PC settles about 90 us after RDY at tt, and the final
-# frequency is taken over the last 10 us, where PC must hold within 5 mV (about 1 ppm)
-set post_rdy 100e-6
+# The sign-off run ends at RDY. With "settle" the run goes on 100 us past
+# RDY, where PC has settled (about 90 us at tt), and the clock is held against
+# its final frequency over the last 10 us, in which PC must hold within 5 mV
+# (about 1 ppm). That run is too long for CI.
+if {$argv ni {{} settle}} { error "start_bench.tcl takes no argument or settle, not $argv" }
+set settle_run [expr {$argv eq "settle"}]
+set post_rdy [expr {$settle_run ? 100e-6 : 0}]
 set final_span 10e-6
 set pc_bound 0.005
 
@@ -28,6 +32,8 @@ set rdy [bench::printed $log rdy_at]
 set en [bench::printed $log en_at]
 puts "code_error = [expr {int($code) - $nom}]"
 puts [format "rdy_us = %.2f" [expr {1e6 * ($rdy - $en)}]]
+
+if {!$settle_run} exit
 
 # clock against its final frequency after RDY
 set vdd [bench::env SIGNOFF_VDD]

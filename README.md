@@ -140,7 +140,7 @@ The project adds rows of its own, taken from the design reviews and the plan.
 | steady_amplitude_mc | at least 197 mV    | 243.2 mV            | tt, 8 samples  | met    |
 | regulator_wake      | at most 20 us      | 3.82 us             | ss_cold        | met    |
 | alc_pm              | at least 45 deg    | 68.6 deg            | ss_cold        | met    |
-| clock_settle        | at most 40 us      | 66.72 us            | tt             | missed |
+| clock_settle        | at most 40 us      | 66.72 us            | tt, long run   | missed |
 | model_startup       | at most 250 us     | 294.0 us            | ss_hot         | missed |
 | model_energy        | at most 60 nJ      | 75.55 nJ            | tt             | missed |
 | model_fold          | -5 to 5%           | +2.24%              | ff_hot         | met    |
@@ -235,7 +235,7 @@ its own rows and the planted layout fault) with its own copy of the corners.
 
 ## 5. Commands
 
-Run the typical start-up from EN on transistors and print its result:
+Run the typical start from EN to RDY on transistors and print its result:
 
     make start
 
@@ -252,11 +252,13 @@ minutes, two ngspice at once):
 
 Run the model alone from the committed typical parameters, and the long
 transistor runs that CI does not make (the clock settling after RDY at tt and
-ss_hot, about two hours each, the whole macro from 5 nA at tt, and the trim
-rule against settled transients at codes 33 and 50 at tt, about nine minutes):
+ss_hot, about two hours each, the start bench run on 100 us past RDY at tt
+for clock_settle, about 90 minutes, the whole macro from 5 nA at tt, and the
+trim rule against settled transients at codes 33 and 50 at tt, about nine
+minutes):
 
     make model-record
-    make settle startlong trimmid
+    make settle startsettle startlong trimmid
 
 Redraw the datasheet's curves from the run folders of a sign-off run, and
 those of the long transistor starts from their run folders:
@@ -267,39 +269,48 @@ those of the long transistor starts from their run folders:
 ## 6. Bench run times
 
 The table below gives the wall time of one run of each bench in the CI run
-of eca3239 (`bash .ci/run` on a clean clone, nothing else running), taken
-from the times of each run folder's files. That commit's squarer differed
-from this design's by one device width.
+of 124538f on this machine (`bash .ci/run` on a clean clone, nothing else
+running), taken from the times of each run folder's files. The same runs took
+about 2.3 times as long as in the CI run of eca3239 (start 5485 s against
+2554 s, model 1087 to 1172 s against 342 to 481 s), with no change to what
+runs, and the whole of `.ci/run` took about 136 minutes.
 
 | Bench    | Runs                         | Wall time of one run |
 |----------|------------------------------|----------------------|
-| start    | tt, 100 us past RDY          | 2554 s               |
-| trimrule | tt, two ngspice at once      | 1426 s               |
-| current  | tt                           | 443 s                |
-| model    | 4 corners                    | 342 to 481 s         |
-| steady   | 4 corners and 8 samples      | 337 to 401 s         |
-| kick     | tt, ss_cold, ss_hot          | 365 to 372 s         |
-| loop     | 4 corners and 8 samples      | 329 to 358 s         |
-| alcloop  | 4 corners                    | 183 to 285 s         |
-| restart  | tt                           | 235 s                |
-| agree    | 4 corners                    | 215 to 244 s         |
-| flow     | once, slow and fast corners  | 167 s                |
-| trimproc | 4 corners and 10 samples     | 40 to 79 s           |
-| sq       | 4 corners                    | 61 to 74 s           |
-| trim     | 4 corners and 20 samples     | 39 to 71 s           |
-| det      | 4 corners                    | 69 to 71 s           |
-| wake     | 4 corners                    | 36 to 44 s           |
-| por      | 4 corners                    | 18 to 24 s           |
-| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 1 to 7 s |
+| start    | tt, 100 us past RDY          | 5485 s               |
+| trimrule | tt, two ngspice at once      | 3068 s               |
+| model    | 4 corners                    | 1087 to 1172 s, ss_cold stopped at 1200 s |
+| current  | tt                           | 971 s                |
+| steady   | 4 corners and 8 samples      | 751 to 875 s         |
+| loop     | 4 corners and 8 samples      | 777 to 827 s         |
+| kick     | tt, ss_cold, ss_hot          | 808 to 829 s         |
+| agree    | 4 corners                    | 499 to 534 s         |
+| alcloop  | 4 corners                    | 291 to 548 s         |
+| restart  | tt                           | 414 s                |
+| flow     | once, slow and fast corners  | 371 s                |
+| trimproc | 4 corners and 10 samples     | 89 to 417 s          |
+| trim     | 4 corners and 20 samples     | 77 to 432 s          |
+| det      | 4 corners                    | 140 to 165 s         |
+| sq       | 4 corners                    | 122 to 139 s         |
+| wake     | 4 corners                    | 84 to 105 s          |
+| por      | 4 corners                    | 45 to 47 s           |
+| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 2 to 10 s |
 
-Eight runs shared the eight cores. The spec stage of `signoff/cisvel.toml`
-took 3,448 s and its fault stage 136 s, and the whole of `.ci/run` 60.0
-minutes, twice the 30-minute aim. The sign-off queues the benches in the
-order of the locked limits' figures, so the start bench, the longest run,
-begins only after about 60 shorter runs, some 15 minutes in, and ends the
-spec stage. The same benches ran faster in the sign-off run of db6d28e
-(start 1477 s, trimrule 940 s, model 295 to 315 s), whose spec stage took
-2,059 s. Every time-out is doubled
-(`patience = 2`), since with eight benches on the eight cores the model bench
-ran past its earlier eight minutes. No check was shortened to bring the time
-down, so the 30-minute aim is not met.
+The sign-off queues its runs in the order of the rows, the locked ones
+first. The start bench, the longest run, began only after 63 shorter runs,
+38 minutes in, and ended the spec stage at 7,762 s. Three changes bring the
+spec stage down without shortening any measured span:
+
+* The start bench in CI ends at RDY, which is all that function_tt reads
+  (about 15 minutes at tt). The run on 100 us past RDY for clock_settle, a
+  row still missed and on the pending list, is `make startsettle` in the
+  long configuration.
+* The trip deck that the loop, start and model benches share ends at DET's
+  first rise, since the trip is read from the cycle before it (about 170 s
+  less a run, 17 runs).
+* The project's rows of the longest benches (trimrule, steady, kick) lead
+  the project's rows, so their runs are queued first after the locked ones.
+
+Every time-out is doubled (`patience = 2`), and the model, trimrule and agree
+benches have more, because on this machine they came within 15% of their
+time-outs. The 30-minute aim is not met.
