@@ -1111,11 +1111,12 @@ The start bench runs the whole macro on transistors, with the loop logic in
 Icarus, from EN at tt with TRIM at 41. The crystal's motional arm is preset to
 90% of the motional current that holds the detector's trip at code 0, so
 that the loop still needs growth to start stepping. In CI the run ends at
-RDY. For clock_settle it goes on for 100 us after RDY, which takes about
-90 minutes on the CI machine, so that run is made outside CI (`make
-startsettle`, long configuration). In run D, made before that split, the detector tripped at 111.77 mV on XI, the
-preset was 182.17 uA peak, and RDY rose 19.18 us after EN with the bank at
-code 41 (row function_tt). The bench keeps CLK, RDY and PC. The figure below
+RDY. For clock_settle it goes on for 100 us after RDY, which took 91 minutes
+in the CI run of 124538f on this machine, so that run is now made outside CI
+(`make startsettle`, long configuration). In run D, made before that split,
+the detector tripped at 111.77 mV on XI, the preset was 182.17 uA peak, and
+RDY rose 19.18 us after EN with the bank at code 41 (row function_tt). The
+bench keeps CLK, RDY and PC. The figure below
 shows the highest and lowest CLK level in each oscillator cycle, and RDY,
 from that run.
 
