@@ -269,48 +269,51 @@ those of the long transistor starts from their run folders:
 ## 6. Bench run times
 
 The table below gives the wall time of one run of each bench in the CI run
-of 124538f on this machine (`bash .ci/run` on a clean clone, nothing else
-running), taken from the times of each run folder's files. The same runs took
-about 2.3 times as long as in the CI run of eca3239 (start 5485 s against
-2554 s, model 1087 to 1172 s against 342 to 481 s), with no change to what
-runs, and the whole of `.ci/run` took about 136 minutes.
+of b6c47be on this machine (`bash .ci/run` on a clean clone, nothing else
+running), taken from the times of each run folder's files.
 
 | Bench    | Runs                         | Wall time of one run |
 |----------|------------------------------|----------------------|
-| start    | tt, 100 us past RDY          | 5485 s               |
-| trimrule | tt, two ngspice at once      | 3068 s               |
-| model    | 4 corners                    | 1087 to 1172 s, ss_cold stopped at 1200 s |
-| current  | tt                           | 971 s                |
-| steady   | 4 corners and 8 samples      | 751 to 875 s         |
-| loop     | 4 corners and 8 samples      | 777 to 827 s         |
-| kick     | tt, ss_cold, ss_hot          | 808 to 829 s         |
-| agree    | 4 corners                    | 499 to 534 s         |
-| alcloop  | 4 corners                    | 291 to 548 s         |
-| restart  | tt                           | 414 s                |
-| flow     | once, slow and fast corners  | 371 s                |
-| trimproc | 4 corners and 10 samples     | 89 to 417 s          |
-| trim     | 4 corners and 20 samples     | 77 to 432 s          |
-| det      | 4 corners                    | 140 to 165 s         |
-| sq       | 4 corners                    | 122 to 139 s         |
-| wake     | 4 corners                    | 84 to 105 s          |
-| por      | 4 corners                    | 45 to 47 s           |
-| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 2 to 10 s |
+| trimrule | tt, two ngspice at once      | 2752 s               |
+| start    | tt, to RDY                   | 870 s                |
+| model    | 4 corners                    | 766 to 858 s         |
+| current  | tt                           | 806 s                |
+| steady   | 4 corners and 8 samples      | 689 to 738 s         |
+| kick     | tt, ss_cold, ss_hot          | 671 to 706 s         |
+| loop     | 4 corners and 8 samples      | 463 to 672 s         |
+| alcloop  | 4 corners                    | 307 to 455 s         |
+| agree    | 4 corners                    | 409 to 447 s         |
+| flow     | once, slow and fast corners  | 395 s                |
+| restart  | tt                           | 384 s                |
+| trim     | 4 corners and 20 samples     | 73 to 352 s          |
+| trimproc | 4 corners and 10 samples     | 71 to 308 s          |
+| det      | 4 corners                    | 126 to 136 s         |
+| sq       | 4 corners                    | 100 to 110 s         |
+| wake     | 4 corners                    | 74 to 97 s           |
+| por      | 4 corners                    | 33 to 34 s           |
+| logic, stab, rn, sleep, noise | once or 4 corners, noise at tt | 2 to 8 s |
 
-The sign-off queues its runs in the order of the rows, the locked ones
-first. The start bench, the longest run, began only after 63 shorter runs,
-38 minutes in, and ended the spec stage at 7,762 s. Three changes bring the
-spec stage down without shortening any measured span:
+The spec stage of `signoff/cisvel.toml` took 4,581 s, its fault stage 216 s,
+and the whole of `.ci/run` 80.7 minutes. The sign-off queues its runs in the
+order of the rows, the locked ones first. The trimrule bench, the longest
+run, leads the project's rows, began 30 minutes in and ended the spec stage.
 
-* The start bench in CI ends at RDY, which is all that function_tt reads
-  (about 15 minutes at tt). The run on 100 us past RDY for clock_settle, a
-  row still missed and on the pending list, is `make startsettle` in the
-  long configuration.
+The CI run of 124538f on this machine took about 136 minutes (spec stage
+7,762 s). Every run took about 2.3 times as long as in the CI run of eca3239
+on the machine of that day, and its start bench, queued after 63 shorter
+runs, ran 5,485 s, 84% of it the 100 us past RDY that only clock_settle
+reads. Three changes brought the time down without shortening any measured
+span:
+
+* The start bench in CI ends at RDY, which is all that function_tt reads.
+  The run on 100 us past RDY for clock_settle, a row still missed and on the
+  pending list, is `make startsettle` in the long configuration.
 * The trip deck that the loop, start and model benches share ends at DET's
-  first rise, since the trip is read from the cycle before it (about 170 s
-  less a run, 17 runs).
+  first rise, since the trip is read from the cycle before it (13 to 18 s a
+  run instead of about 190 s).
 * The project's rows of the longest benches (trimrule, steady, kick) lead
   the project's rows, so their runs are queued first after the locked ones.
 
 Every time-out is doubled (`patience = 2`), and the model, trimrule and agree
-benches have more, because on this machine they came within 15% of their
-time-outs. The 30-minute aim is not met.
+benches have twice their earlier time-outs, because in the run of 124538f
+they came within 15% of them. The 30-minute aim is not met.

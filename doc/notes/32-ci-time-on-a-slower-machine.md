@@ -42,5 +42,8 @@ in.
   time-outs, were given twice as long.
 
 A replay of the 112 runs of the CI run of 124538f on eight workers, with
-these changes applied to their times, gives a spec stage of about 5,500 s
-on this machine against 7,762 s. The 30-minute aim is still not met.
+these changes applied to their times, gave a spec stage of about 5,500 s on
+this machine against 7,762 s. The CI run of b6c47be here took 80.7 minutes
+in all, its spec stage 4,581 s, with the same figures as before and only
+the pending rows missed. The trimrule bench (2,752 s from 30 minutes in) now
+ends the spec stage. The 30-minute aim is still not met.
