@@ -1116,7 +1116,7 @@ in the CI run of 124538f on this machine, so that run is now made outside CI
 (`make startsettle`, long configuration). In run D, made before that split,
 the detector tripped at 111.77 mV on XI, the preset was 182.17 uA peak, and
 RDY rose 19.18 us after EN with the bank at code 41 (row function_tt). The
-bench keeps CLK, RDY and PC. The figure below
+run on past RDY keeps CLK, RDY and PC. The figure below
 shows the highest and lowest CLK level in each oscillator cycle, and RDY,
 from that run.
 
@@ -1617,9 +1617,10 @@ the corners, loop bench) rather than the detector's threshold, and the model
 takes its detection level from the same deck. With a drive that grows over
 12 us, a scratch copy of the deck trips at 119.1 to 128.3 mV, 2 to 4 mV over
 the det bench (scratch runs at the four corners, schematic with the extracted
-bank); both lie inside the 102 to 138 mV of the rows. The shared deck was not
-changed, because every preset of those benches is taken from it (note on the
-detector's offset reference).
+bank); both lie inside the 102 to 138 mV of the rows. The shared deck's drive
+was not changed, because every preset of those benches is taken from it
+(note on the detector's offset reference). The deck now ends its run at
+DET's first rise (note on CI past its time limit).
 
 The detector item of the earlier list is closed. The detector tripped at
 94.4 mV at slow transistors, -40 C and 1.08 V with fast passives (crossing

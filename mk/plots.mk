@@ -10,7 +10,8 @@ PLOT_PNGS    := doc/plots/cisvel_frequency.png doc/plots/cisvel_rn.png \
                 doc/plots/cisvel_start_tt.png
 
 # Trim tables and start wave of the curves. The defaults are the bench runs
-# below, and plots-signoff points them into the sign-off's run folders.
+# below, and plots-signoff points the trim tables into the sign-off's run
+# folders. The start wave needs the run on past RDY, which CI does not make.
 TRIM_TABLE   ?= $(PLOT_DIR)/trim_%.csv
 START_WAVE   ?= $(PLOT_DIR)/start_tt.wave
 TRIM_TABLES   = $(foreach corner,$(PLOT_CORNERS),$(subst %,$(corner),$(TRIM_TABLE)))
